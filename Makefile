@@ -6,7 +6,7 @@ CELLS := bias switch_boot ota comparator clockgen frontend integrator1 integrato
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist test signoff check scaling blocks crossings offset-shortcut decimator decimator-flow layout-switch layout-ota layout-mim clean
+.PHONY: all netlist deps read test signoff check scaling blocks crossings offset-shortcut decimator decimator-flow layout-switch layout-ota layout-mim clean
 
 all: netlist
 
@@ -23,7 +23,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  build/xschem/raw/$*.spice > $@
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
-test: netlist
+# Python packages that the benches and tests import, where missing.
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+# The column's main job: a read of the five pixel gaps at tt, which prints
+# the windowed densities against the expected ones.
+read: deps netlist
+	signoff sim signoff/column.toml column_read --corner tt --out build/signoff/read
+
+test: deps netlist
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; the pending list is printed first. Six jobs:

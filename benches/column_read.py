@@ -18,17 +18,21 @@ from holvex import design, density, fit, ngspice, scaling  # noqa: E402
 
 # TIMING
 RESET_CYCLES = 4
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 8
 WINDOW_CYCLES = design.WINDOW_LENGTH
 RAMP = 2e-6
 SAMPLE_BEFORE_EDGE = 20e-9  # bs is stable across the rising edge of clk
 
-# The gaps of all three corners share one set of slots, three cores fewer
-# than the machine has, and make signoff runs three other benches beside
-# them. With fifteen gaps at once on eight cores each gap took twice its CPU
-# time.
-GAP_SLOTS = max(1, (os.cpu_count() or 1) - 3)
+# The gaps of all three corners share one slot for each core. A slot beyond
+# the first three is taken only while fewer processes are runnable than
+# there are cores, so the gaps fill the cores that the other benches leave
+# and take them all once those are done. With fifteen gaps at once on eight
+# cores each gap took twice its CPU time.
+CORES = os.cpu_count() or 1
+GAP_SLOTS = CORES
+ALWAYS_SLOTS = min(3, CORES)
 SLOT_POLL_S = 2
+
 
 DECK = """* column read at {gap_um} um
 .include {header}
@@ -45,7 +49,8 @@ DECK = """* column read at {gap_um} um
 * so the window is kept at 14. The wider window can leave a common-mode step
 * of tens of millivolts on the front end's summing nodes, which the
 * differential read rejects; benches whose figure is a common mode or an
-* operating point keep the default options.
+* operating point keep the default options. ngspice's own reltol of 1e-3
+* lets integrator 1 run away at tt and ss_cold, so the column's 3e-4 stays.
 .option klu trtol=14
 
 * PARAMETERS
@@ -111,24 +116,51 @@ def read_bits(folder):
     return bits, swing1, swing2
 
 
+def runnable():
+    """Runnable processes on the machine, this one excluded."""
+    return int(Path("/proc/loadavg").read_text().split()[3].split("/")[0]) - 1
+
+
+def slow_gap_waiting(slots):
+    """True while a gap of a slow corner waits for a slot."""
+    with open(slots / "slow_waiting", "w") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        return False
+
+
 @contextmanager
-def slot(slots):
-    """Hold one of GAP_SLOTS lock files in the folder shared by the corners."""
+def slot(slots, first):
+    """Hold one of GAP_SLOTS lock files in the folder shared by the corners.
+
+    A gap of a slow corner (first) takes about twice the time of the others,
+    so while one waits the others leave the free slots to it.
+    """
     slots.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(GAP_SLOTS):
-            with open(slots / f"slot{index}", "w") as handle:
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    continue
-                yield
-                return
-        time.sleep(SLOT_POLL_S)
+    with open(slots / "slow_waiting", "w") as mark:
+        if first:
+            fcntl.flock(mark, fcntl.LOCK_SH)
+        while True:
+            if first or not slow_gap_waiting(slots):
+                for index in range(GAP_SLOTS):
+                    with open(slots / f"slot{index}", "w") as handle:
+                        try:
+                            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        except BlockingIOError:
+                            continue
+                        if index >= ALWAYS_SLOTS and runnable() >= CORES:
+                            break
+                        fcntl.flock(mark, fcntl.LOCK_UN)
+                        yield
+                        return
+            time.sleep(SLOT_POLL_S)
 
 
 def simulate(folder):
-    with slot(folder.resolve().parent.parent / "slots"):
+    first = os.environ.get("SIGNOFF_PROCESS") == "ss"
+    with slot(folder.resolve().parent.parent / "slots", first):
         job = subprocess.run(["ngspice", "-b", "read.sp", "-o", "read.log"], cwd=folder,
                              stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     return job.returncode
