@@ -36,15 +36,27 @@ read: deps netlist
 test: deps netlist
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-# Every configuration, whole; the pending list is printed first. Six jobs:
-# the column read's three corners share their gap slots, and three other
-# benches run beside them.
+# Every configuration, whole, all at once; the pending list is printed first.
+# The column runs six jobs (its read's three corners share their gap slots,
+# and three other benches run beside them); a drawn block's configuration
+# runs two, on the cores that the column's read leaves at its end.
 signoff: netlist
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@jobs=""; \
+	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run -j 6 $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  case $$name in column) parallel=6 ;; *) parallel=2 ;; esac; \
+	  signoff run -j $$parallel $$config >build/logs/signoff.$$name.log 2>&1 & \
+	  jobs="$$jobs $$!:$$name"; \
+	done; \
+	status=0; \
+	for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; \
+	  cat build/logs/signoff.$${job#*:}.log; \
+	done; \
+	exit $$status
 
 check: test signoff
 
