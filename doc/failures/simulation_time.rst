@@ -172,3 +172,44 @@ would save a few minutes, but not the margin that 45 minutes needs; that
 takes less simulation work for each gap, such as fewer devices switching
 at each clock edge, or simulator settings shown to agree with the default
 options at every corner.
+
+ngspice's own reltol
+--------------------
+
+The column's decks run at ``reltol=3e-4``. A 40-cycle copy of gap 0 of the
+read at tt (ngspice ``rusage``) took 70002 Newton iterations for 10749
+timepoints at that reltol and 50631 for 4959 at ngspice's default of 1e-3,
+about 30% less CPU. The whole read with ``reltol=1e-3`` (scratch ``signoff
+sim`` at tt and ss_cold on commit 71555c3 with the option changed) failed at
+both corners: integrator 1 swung 0.65 V at tt and 0.77 V at ss_cold, where
+0.23 and 0.25 V are normal, and read_linearity came to 3.1% and 8.2%. The
+looser tolerance lets charge drift on the integrators' capacitors, so the
+read keeps 3e-4. ``chgtol=1e-13`` saved 12% of the iterations and ``rshunt``
+and ``xmu`` nothing; none of them was taken, because each loosens the same
+charge bookkeeping.
+
+A copy of the clock generator alone, driven by the bench clock, took 9677
+timepoints in the same 40 cycles, nine tenths of the whole column's. The
+step is set by the edges of the clock phases, which every switch follows,
+not by one slow block, so the read costs what its devices cost at each
+edge. Of the column's roughly 700 transistors, 480 sit in its 32
+bootstrapped switches. Replacing the 20 switches whose input is a fixed
+level with single transistors cut the CPU time of the 40-cycle copy by
+about a quarter (scratch netlist, not a design: at ss_cold and 1.62 V a
+single device can't pass the integrators' mid-rail levels, so the switches
+would have to be chosen one by one).
+
+Filling the cores
+-----------------
+
+The CI run of commit 89ec539 ran the read's gaps in five slots. The other
+benches were done 22 minutes in, and for the remaining 23 minutes of the
+read three cores were idle. The gaps now take a slot for every core, but a
+slot beyond the first three only while fewer processes are runnable than
+there are cores, so they fill what the other benches leave. Gaps of the
+slow corner, about twice as long as the others, take a free slot first.
+The read also settles for eight cycles after reset instead of sixteen: the
+densities of that CI run, windowed eight cycles earlier, moved by at most
+0.0003, and read_linearity came to 0.0147, 0.0398 and 0.167% at tt, ss_cold
+and ff_hot, where the sixteen cycles gave 0.0098, 0.0114 and 0.146%. The drawn front end's configuration runs beside the column's, on
+the cores that the read's last gaps leave.
