@@ -6,7 +6,7 @@ CELLS := bias switch_boot ota comparator clockgen frontend integrator1 integrato
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist deps read test signoff check scaling blocks crossings offset-shortcut decimator decimator-flow layout-switch layout-ota layout-mim clean
+.PHONY: all netlist deps read test signoff check figures scaling blocks crossings offset-shortcut decimator decimator-flow layout-switch layout-ota layout-mim clean
 
 all: netlist
 
@@ -59,6 +59,13 @@ signoff: netlist
 	exit $$status
 
 check: test signoff
+
+# The datasheet's plots from the run folders of the last `make signoff`
+# (or a CI run's copy: make figures RUN=path/build/signoff/column).
+RUN ?= build/signoff/column
+
+figures:
+	PYTHONPATH=python $(PYTHON) -m holvex.figures $(RUN) --out doc
 
 scaling:
 	PYTHONPATH=python $(PYTHON) -m holvex.scaling

@@ -91,12 +91,21 @@ Wall and CPU time of each bench at one corner, measured with `signoff sim signof
 
 ## Build and test
 
-The project needs ngspice 45, xschem, Icarus Verilog, OpenROAD with Yosys, KLayout and the stock flow in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`, which is installed on the build machine. `signoff run` judges every configuration in `signoff/` against the locked limits. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+The project needs ngspice 45, xschem, Icarus Verilog, OpenROAD with Yosys, KLayout, Magic, netgen and the stock flow in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`, which is installed on the build machine. `signoff run` judges every configuration in `signoff/` against the locked limits. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+
+On a fresh machine with those tools, two commands do everything from a clean clone. Each installs numpy and pytest where they are missing and netlists the schematics first.
+
+```
+make read     # the column's main job: a read of the five pixel gaps at tt, printing each density against the expected one
+make check    # the tests: unit tests, then signoff run on every configuration (what .ci/run calls)
+```
 
 | command | does |
 |---|---|
-| `make check` | the test command: netlists every schematic, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration |
-| `.ci/run` | what CI runs: installs make, pytest and numpy where missing, then `make check` |
+| `make read` | the column read at tt, five gaps at once (10 min 49 s of wall time on an idle machine, commit 0d6a977) |
+| `make check` | the test command: netlists every schematic, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration at once |
+| `.ci/run` | what CI runs: installs make, pytest and numpy where missing, checks the tools, then `make check` |
+| `make figures` | the datasheet's plots from the last `make signoff` run (`RUN=` names another run folder) |
 | `make netlist` | netlists `xschem/*.sch` into `build/xschem/` |
 | `make test` | unit tests of the measurement code in `python/holvex` |
 | `make scaling` | the difference-equation run that sets the loop scaling and the expected densities |
