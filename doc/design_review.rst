@@ -232,6 +232,39 @@ that CI judges are in the README's table of results, which names its run.
    * - 22
      - The schematics have no wires.
      - medium
-     - Taken up when the front end is drawn: ``ota`` and ``frontend`` are to
-       be redrawn with wires and checked by LVS against the layout.
-     - not yet covered; the front end's layout is on the pending list
+     - ``ota`` and ``frontend`` are drawn with wires, signal flow left to
+       right and labels only on pin nets. The front end's MIM arrays are
+       instance vectors of single units (see Wired schematics below).
+     - netgen LVS of the redrawn netlists against the previous ones; read at
+       the next review
+
+Wired schematics
+~~~~~~~~~~~~~~~~
+
+Finding 22 is fixed in the drawing only. ``ota`` and ``frontend`` are drawn
+with wires, and signal flows from left to right. In the OTA the supplies are
+rails along the top and bottom of the sheet, the bias lines run across it to
+the mirror gates, and the common-mode control line returns along the bottom
+to the CMFB sinks. In the front end the pixel node enters on the left, C2 and
+the offset-storage switches sit above (node A) and below (node B) the OTA,
+and the outputs leave on the right through their loads. Labels remain only
+on pin nets (supplies, bias current, clock phases, references and the
+outputs). Inner nets keep their names through a name tag on the wire,
+because benches probe them (``xfe.sumb``, ``xfe.c2a``, ``xfe.xota.tail``,
+``xfe.xota.rb``). The front end's C2, Cref, Ctrim and balance arrays are
+instance vectors of single units, as the output loads already were, so every
+unit keeps its own mismatch draw. The estimated wire loads stay until the
+front end is drawn. In the front end the supplies still reach the switches,
+the OTA and the device bodies by pin labels, not by rails.
+
+The redraw changes no device. We netlisted both cells before and after it
+and compared the netlists with netgen LVS, with ``switch_boot`` and ``ota``
+flattened and the kit's netgen setup. Both match uniquely with no property
+errors. The sorted device lines are identical apart from the names of the
+new vectors (``xc2a1`` is now ``xc2a[1]``). With the name tags removed, so
+that the inner nets take generated names, LVS still matches, so no
+connection depends on a label. ``layout/mim_array.spice`` was written again
+by ``layout/mim_reference.py`` for the new unit names, and the planted fault
+``c2_phases_swapped`` was rewritten for the new drawing. Its faulted netlist
+matches the one that the old patch gave. ``fe_loop`` at tt on the redrawn
+schematics gives a phase margin of 85.58 deg, as before.

@@ -55,7 +55,7 @@ Front-end figures from `fe_transfer` in the same run:
 | p2 output common mode against vcm (mV) | 25.1 | 18.8 | 36.5 |
 | zero point (fF) | 164.0 | 191.5 | 139.2 |
 
-Block benches, from `make blocks` and scratch `signoff sim` runs at the crossings (details in `doc/block_benches.rst`). Each figure was recorded in the commit named, and the block's schematic has not changed since:
+Block benches, from `make blocks` and scratch `signoff sim` runs at the crossings (details in `doc/block_benches.rst`). Each figure was recorded in the commit named, and the block's netlist has not changed since, device for device:
 
 | bench | figure | budget | result | run |
 |---|---|---|---|---|
@@ -145,4 +145,3 @@ doc/             design review table, block bench results, noise method, design 
 - CI takes about an hour, over the 45 minutes aimed at (see Run times).
 - The front end is drawn only in parts. `switch_boot` (`make layout-switch`, `doc/layout_switch_boot.rst`), the OTA with its four switches (`make layout-ota`, `doc/layout_ota.rst`) and the MIM array with its output load (`make layout-mim`, `doc/layout_mim_array.rst`) pass Magic DRC, KLayout DRC and netgen LVS alone. The flat front-end cell is not drawn, so no figure is extracted yet. The OTA's input pair has no dummies yet, because a dummy device is one more device than the schematic holds in LVS, and its mirrors are not interdigitated. Extracting the MIM array alone put about 38 fF of wiring on node A (pix) and 66 fF on node B (sumb), where the schematic estimates 5 fF each, so noise and cm_imbalance_noise must be rerun on the drawn front end.
 - The modulator model and its planted fault, and the planted layout fault, are not built. The decimator's bench is driven by an ideal second-order loop of its own until the model lands.
-- The ota and frontend schematics are still drawn with labels; they are to be redrawn with wires when the front end is drawn.
