@@ -6,7 +6,7 @@ CELLS := bias switch_boot ota comparator clockgen frontend integrator1 integrato
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist test signoff check scaling blocks crossings offset-shortcut decimator decimator-flow layout-switch layout-ota layout-mim clean
+.PHONY: all netlist test signoff check scaling blocks crossings offset-shortcut decimator decimator-flow layout layout-gds layout-switch layout-ota layout-mim clean
 
 all: netlist
 
@@ -29,7 +29,7 @@ test: netlist
 # Every configuration, whole; the pending list is printed first. Six jobs:
 # the column read's three corners share their gap slots, and three other
 # benches run beside them.
-signoff: netlist
+signoff: netlist build/xschem/frontend_drawn.spice layout-gds
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -82,6 +82,25 @@ decimator-flow:
 	flow/decimator.sh
 
 # LAYOUT
+# The front end as one flat cell: Magic and KLayout DRC, and netgen LVS
+# against its netlist without the estimated wire loads, which LVS refuses.
+layout: build/xschem/frontend_drawn.spice
+	layout/check_cell.sh frontend build/xschem/frontend_drawn.spice
+
+# The drawing alone, which signoff judges and a planted layout fault redraws.
+layout-gds:
+	@mkdir -p build/layout
+	CELL=frontend magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_cell.tcl </dev/null >build/layout/frontend_magic.log 2>&1
+	@grep -q '^frontend Magic DRC errors: ' build/layout/frontend_magic.log || { echo "Magic did not finish, see build/layout/frontend_magic.log"; exit 1; }
+
+doc/layout_frontend.png: layout/plot_layout.py
+	$(MAKE) layout-gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/frontend.gds $@ 1200
+
+build/xschem/frontend_drawn.spice: build/xschem/frontend.spice build/xschem/ota.spice build/xschem/switch_boot.spice
+	{ echo "* frontend, ota and switch_boot without their ideal capacitors, written by make from build/xschem"; \
+	  awk '!/^[cC]/' $^; } > $@
+
 # The bootstrapped switch alone, with Magic and KLayout DRC and netgen LVS
 # against its schematic; outputs in build/layout/.
 layout-switch: build/xschem/switch_boot.spice
@@ -110,7 +129,7 @@ layout-mim: build/xschem/frontend.spice
 	@grep -E 'centre|centroid| pin |size|magic_drc' build/layout/magic.log
 	@for cell in $(MIM_CELLS); do \
 	  netgen -batch lvs "build/layout/$$cell.spice $$cell" "layout/$$cell.spice $$cell" \
-	    layout/mim_lvs_setup.tcl build/layout/$$cell.lvs </dev/null >build/layout/$$cell.netgen.log 2>&1; \
+	    layout/lvs_setup.tcl build/layout/$$cell.lvs </dev/null >build/layout/$$cell.netgen.log 2>&1; \
 	  if grep -q 'Final result: Circuits match uniquely' build/layout/$$cell.lvs && \
 	     ! grep -q 'Property errors' build/layout/$$cell.lvs; then \
 	    echo "$$cell lvs match"; \

@@ -33,7 +33,6 @@ SLOT_POLL_S = 2
 DECK = """* column read at {gap_um} um
 .include {header}
 .include {netlist}
-.include {root}/build/xschem/frontend.spice
 .include {root}/build/xschem/integrator1.spice
 .include {root}/build/xschem/integrator2.spice
 .include {root}/spice/column.spice
@@ -138,6 +137,11 @@ def main():
     env = os.environ
     run_dir = Path(env.get("SIGNOFF_DIR", "."))
     gaps = design.READ_GAPS_UM
+
+    # The front end is drawn, so it must come from the netlist that signoff
+    # extracted, never from its schematic in build/xschem.
+    if ".subckt frontend " not in Path(env["SIGNOFF_NETLIST"]).read_text().lower():
+        sys.exit("$SIGNOFF_NETLIST defines no frontend: list it in the bench's cells")
 
     # RUNS
     folders = [run_dir / f"gap{index}" for index in range(len(gaps))]

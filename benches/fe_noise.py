@@ -17,7 +17,7 @@ from holvex import design, ngspice, noise  # noqa: E402
 FIXTURE = "frontend"
 NODES = {"a": "pix", "b": "xfe.sumb"}
 C2_PLATES = {"a": "xfe.c2a", "b": "xfe.c2b"}
-REFRESH_PLATE = "xfe.xota.rb"  # CMFB refresh capacitors' common plate
+REFRESH_PLATE = ("frontend", "xota.rb")  # CMFB refresh capacitors' common plate
 INT1_CAPACITORS = (("xint1.rsa", "xint1.lsa"), ("xint1.rsa", "xint1.lda"))  # sampling and DAC, one side
 SAMPLED = {"b": ("xint1.lsb", "xint1.rsb"), "a": ("xint1.lsa", "xint1.rsa")}  # fep reaches lsb, fen lsa
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -30,7 +30,8 @@ SWEEP = "dec 20 100 1e11"
 TOP_DECADE_LIMIT = 0.01  # largest share of a run's variance in its last decade
 
 # Generators are grouped by where they sit. Integrator 1's own devices are
-# left out of the total because its kT/C term counts them.
+# left out of the total because its kT/C term counts them. In the flat
+# extraction the OTA's devices are known by their nets inside it instead.
 GROUPS = (("xfe.xota.", "fe_ota"), ("xfe.", "fe_switches"), ("xbias.", "bias"),
           ("xclock.", "clock"), ("xint1.", "int1_load"))
 UNCOUNTED = ("int1_load",)
@@ -132,8 +133,17 @@ def sampled_source():
     return f"bsampled sampled 0 v = v({bottom_b}) - v({top_b}) - v({bottom_a}) + v({top_a})\n"
 
 
-def group_of(generator):
+def ota_devices(elements):
+    """Front-end devices with a terminal inside the OTA, however the netlist is flattened."""
+    inside = ("xfe.xota.", "xfe.xota_")
+    return {element.name for element in elements
+            if element.name.startswith("xfe.") and any(node.startswith(inside) for node in element.nodes)}
+
+
+def group_of(generator, ota):
     path = generator.split(".", 1)[-1]
+    if any(path.startswith(name + ".") for name in ota):
+        return "fe_ota"
     for prefix, group in GROUPS:
         if path.startswith(prefix):
             return group
@@ -163,7 +173,7 @@ def main():
     probe, _ = frozen.small_signal_deck(env, FIXTURE, "p1", parents, states["p1"], "", "", "netlist walk")
     elements = frozen.flat_elements(env, parents, probe)
     contents = {side: node_contents(elements, node) for side, node in NODES.items()}
-    refresh_parts = node_contents(elements, REFRESH_PLATE)
+    refresh_parts = node_contents(elements, frozen.inner_net(env, parents, *REFRESH_PLATE))
     int1_parts = [[part for part in node_contents(elements, top) if part[0] == "mim" and part[3] == bottom]
                   for top, bottom in INT1_CAPACITORS]
     sizes = sorted({part[1] for parts in [*contents.values(), refresh_parts, *int1_parts]
@@ -239,9 +249,10 @@ def main():
             raise SystemExit(f"fe_noise: {share:.1%} of the {phase} noise lies in the sweep's last decade")
 
     # READ NOISE BY GROUP
+    ota = ota_devices(elements)
     variances = {}
     for generator in stored:
-        group = group_of(generator)
+        group = group_of(generator, ota)
         variance = noise.difference_variance(freq, stored[generator], output[generator], DELAY)
         variances[group] = variances.get(group, 0.0) + variance
     stored_v = np.sqrt(np.trapezoid(stored_total ** 2, freq))

@@ -22,6 +22,8 @@ from holvex import ngspice  # noqa: E402
 
 NETLISTS = ROOT / "build" / "xschem"
 KIT_DEVICES = "sky130_fd_pr__"
+DRAWN = ("frontend",)  # taken from $SIGNOFF_NETLIST, extracted where signoff has its layout
+SUPPORT = ("bias", "clockgen", "ota", "switch_boot")  # from build/xschem where signoff lists no such cell
 HOLD_TOLERANCE = 1e-3  # V, largest held-node error after op
 
 PERIOD = 1 / 512e3
@@ -77,13 +79,14 @@ def check_cells(env, fixture):
     Every instance below the fixture must reach a subcircuit of the cell list
     or of the parents, or a device of the kit.
     """
+    parents = parent_paths(fixture)
     texts = [Path(env["SIGNOFF_NETLIST"]).read_text()]
-    texts += [path.read_text() for path in parent_paths(fixture).values()]
+    texts += [path.read_text() for path in parents.values() if path]
     definitions = {}
     for text in texts:
         definitions.update(ngspice.subcircuits(ngspice.cards(text)))
     missing = set()
-    pending = ngspice.cards(blocks(fixture))
+    pending = ngspice.cards(blocks(fixture, parents))
     seen = set()
     while pending:
         words = pending.pop()
@@ -103,8 +106,16 @@ def check_cells(env, fixture):
 
 
 def parent_paths(fixture, replaced=None):
-    """Netlists of the fixture's parents, with any copies in place of the built ones."""
-    paths = {name: NETLISTS / f"{name}.spice" for name in FIXTURES[fixture]}
+    """Netlists of the fixture's parents, with any copies in place of the built ones.
+
+    A drawn parent maps to None: it must come from $SIGNOFF_NETLIST, as the
+    extracted layout, and never from its schematic in build/xschem. The
+    blocks around the fixture come from build/xschem where the configuration
+    lists no such cell, as in the front end's own.
+    """
+    paths = {name: None if name in DRAWN else NETLISTS / f"{name}.spice" for name in FIXTURES[fixture]}
+    listed = ngspice.subcircuits(ngspice.cards(Path(environment()["SIGNOFF_NETLIST"]).read_text()))
+    paths.update({name: NETLISTS / f"{name}.spice" for name in SUPPORT if name not in listed})
     for name, path in (replaced or {}).items():
         if name not in paths:
             raise ValueError(f"{name} is not a parent of the {fixture} fixture")
@@ -114,12 +125,22 @@ def parent_paths(fixture, replaced=None):
 
 def includes(env, parents):
     lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    lines += [f".include {path}" for path in parents.values()]
+    lines += [f".include {path}" for path in parents.values() if path]
     lines.append(f".include {ROOT}/benches/bench_sources.spice")
     return "\n".join(lines)
 
 
-def blocks(fixture):
+def model_of(name, path):
+    """Subcircuit that a parent's instance calls: its own name, or the one a broken copy defines."""
+    if path is None:
+        return name
+    definitions = ngspice.subcircuits(ngspice.cards(Path(path).read_text()))
+    if name in definitions or len(definitions) != 1:
+        return name
+    return next(iter(definitions))
+
+
+def blocks(fixture, parents):
     lines = [
         "* PIXEL AT MID-SCALE",
         f"cpixel pix pixdrv {CPIX:.6g}",
@@ -131,7 +152,7 @@ def blocks(fixture):
     ]
     for name in FIXTURES[fixture]:
         instance, nets = INSTANCES[name]
-        lines.append(f"{instance} {nets} {name}")
+        lines.append(f"{instance} {nets} {model_of(name, parents[name])}")
     lines += ["cwfep fep 0 15f", "cwfen fen 0 15f", "cwv1p v1p 0 10f", "cwv1n v1n 0 10f"]
     if fixture == "modulator":
         lines += ["xcomp vdd 0 v2p v2n p2 q qb comparator", "cwv2p v2p 0 10f", "cwv2n v2n 0 10f"]
@@ -199,7 +220,7 @@ vsupply vdd 0 pwl(0 0 {RAMP} {{supply}})
 xsources vrefp vrefn vcmi vcm trim_gain trim_offset ibias clk rst bench_sources
 + supply={{supply}} ramp={RAMP} period={PERIOD} reset_cycles={RESET_CYCLES}
 {bit_sources(fixture)}
-{blocks(fixture)}
+{blocks(fixture, parents)}
 
 .tran 10n {stop} {stop - 4e-9} 20n
 .control
@@ -245,7 +266,8 @@ def free_nodes(env, parents, deck, state):
 def flat_elements(env, parents, deck):
     """Every element of a deck, flattened through the cells, the parents and the bench sources."""
     definitions = {}
-    for path in [env["SIGNOFF_NETLIST"], ROOT / "benches" / "bench_sources.spice", *parents.values()]:
+    paths = [env["SIGNOFF_NETLIST"], ROOT / "benches" / "bench_sources.spice"]
+    for path in paths + [path for path in parents.values() if path]:
         definitions.update(ngspice.subcircuits(ngspice.cards(Path(path).read_text())))
     return ngspice.flatten(ngspice.cards(deck, title=True), definitions)
 
@@ -264,7 +286,7 @@ vsupply vdd 0 dc {{supply}}
 xlevels vrefp vrefn vcmi vcm trim_gain trim_offset ibias clk rst bench_levels
 + supply={{supply}} clock_level={level}
 {static_bits(state)}
-{blocks(fixture)}
+{blocks(fixture, parents)}
 
 {elements}
 """
@@ -312,46 +334,160 @@ def subckt_ports(text, name):
     return (match.group(1) + " " + match.group(2).replace("+", " ")).split()
 
 
+def drawn_definition(env, cell):
+    """Ports and cards of a drawn parent in $SIGNOFF_NETLIST; fails when it is not there."""
+    definitions = ngspice.subcircuits(ngspice.cards(Path(env["SIGNOFF_NETLIST"]).read_text()))
+    if cell not in definitions:
+        raise SystemExit(f"$SIGNOFF_NETLIST defines no {cell}: list it in the bench's cells")
+    return definitions[cell]
+
+
+def is_flat(env, cell):
+    """True when a drawn parent is the flat extracted netlist, with no OTA instance left."""
+    _, body = drawn_definition(env, cell)
+    return not any(words[0] == "xota" for words in body)
+
+
+def inner_net(env, parents, cell, path):
+    """Top-level name of a net inside a parent, such as xota.rb in the front end.
+
+    The flat extraction names x1/n as x1_n, so that is the name to look for there.
+    """
+    if parents[cell] is None and is_flat(env, cell):
+        path = path.replace(".", "_")
+    return f"{INSTANCES[cell][0]}.{path}"
+
+
 def break_ota(folder, cell, source, ports, suffix, followers=None):
     """Copy of a parent netlist whose OTA has the given ports moved to new nets.
 
     A follower port is moved onto the same new net as the port that it
     follows, so a loop with two paths into the OTA is broken at one point.
+    A drawn parent (source None) is copied from $SIGNOFF_NETLIST as
+    {cell}_{suffix}. When it is the flat extraction, the OTA's elements on
+    each port are found there by their nets inside the OTA.
 
     Returns the path of the copy and, for each moved port, the top-level paths
     of the original net and of the new one.
     """
-    text = Path(source).read_text()
-    ota_ports = subckt_ports((NETLISTS / "ota.spice").read_text(), "ota")
-    lines = text.splitlines()
-    for number, line in enumerate(lines):
-        words = line.split()
-        if words and words[0].lower() == "xota" and words[-1].lower() == "ota":
-            break
+    if source is None:
+        cell_ports, body = drawn_definition(environment(), cell)
+        lines = [f".subckt {cell}_{suffix} {' '.join(cell_ports)}", *(" ".join(words) for words in body), ".ends"]
     else:
-        raise RuntimeError(f"{cell}: no OTA instance xota")
+        lines = Path(source).read_text().splitlines()
+        cell_ports = subckt_ports("\n".join(lines), cell)
+    ota_ports = subckt_ports((NETLISTS / "ota.spice").read_text(), "ota")
+    number, words = ota_instance(lines)
+    if words is None:
+        if source is not None:
+            raise RuntimeError(f"{cell}: no OTA instance xota")
+        _, words = ota_instance((NETLISTS / f"{cell}.spice").read_text().splitlines())
+        if words is None:
+            raise RuntimeError(f"{cell}: no OTA instance xota in its schematic")
     nets = words[1:-1]
     if len(nets) != len(ota_ports):
         raise RuntimeError(f"{cell}: xota has {len(nets)} nets, the OTA {len(ota_ports)} ports")
 
+    new_nets = list(nets)
     moved = []
     for port in ports:
-        position = ota_ports.index(port)
-        original = nets[position]
-        nets[position] = f"{original}_{suffix}"
-        for follower in (followers or {}).get(port, ()):
-            nets[ota_ports.index(follower)] = nets[position]
-        moved.append((top_path(cell, text, original), f"{INSTANCES[cell][0]}.{original}_{suffix}"))
-    lines[number] = " ".join([words[0]] + nets + [words[-1]])
+        original = nets[ota_ports.index(port)]
+        for member in (port, *(followers or {}).get(port, ())):
+            new_nets[ota_ports.index(member)] = f"{original}_{suffix}"
+        moved.append((top_path(cell, cell_ports, original), f"{INSTANCES[cell][0]}.{original}_{suffix}"))
+    if number is None:
+        lines = move_flat(lines, ota_ports, nets, new_nets)
+    else:
+        lines[number] = " ".join([words[0]] + new_nets + [words[-1]])
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / f"{cell}_{suffix}.spice"
     copy.write_text("\n".join(lines) + "\n")
     return copy, moved
 
 
-def top_path(cell, text, net):
+def ota_instance(lines):
+    """Line number and words of the instance xota, or (None, None)."""
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == "xota" and words[-1].lower() == "ota":
+            return number, words
+    return None, None
+
+
+def move_flat(lines, ota_ports, nets, new_nets):
+    """Lines of a flat extraction with the OTA's elements on each moved port put on its new net.
+
+    An element of the OTA is told from the parent's own by its nets inside
+    the OTA (xota_...). Every one of them must be found.
+    """
+    changes = [(port, net, new) for port, net, new in zip(ota_ports, nets, new_nets) if net != new]
+    targets = {port: ota_port_elements(ota_ports, nets, port) for port, _, _ in changes}
+    found = {port: set() for port in targets}
+    result = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith((".", "*")):
+            result.append(line)
+            continue
+        nodes, model = ngspice.element_nodes(words)
+        moved_nodes = list(nodes)
+        for port, net, new in changes:
+            if net not in nodes:
+                continue
+            key = signature(model, ["<port>" if node == net else node for node in nodes])
+            if key in targets[port]:
+                moved_nodes = [new if node == net else node for node in moved_nodes]
+                found[port].add(key)
+        result.append(" ".join([words[0], *moved_nodes, *words[1 + len(nodes):]]))
+    for port, wanted in targets.items():
+        if found[port] != wanted:
+            raise RuntimeError(f"{len(wanted - found[port])} of the OTA's elements on {port} "
+                               "are not in the extracted netlist")
+    return result
+
+
+def ota_port_elements(ota_ports, nets, port):
+    """Signatures of the OTA's elements on one of its ports, named as in the flat extraction.
+
+    An element on the port with no net inside the OTA cannot be told from the
+    parent's own, so it fails.
+    """
+    definitions = {}
+    for name in ("ota", "switch_boot"):
+        definitions.update(ngspice.subcircuits(ngspice.cards((NETLISTS / f"{name}.spice").read_text())))
+    _, body = definitions["ota"]
+    mapping = {formal: "<port>" if formal == port else net for formal, net in zip(ota_ports, nets)}
+    signatures = set()
+    for element in ngspice.flatten(body, definitions, "xota.", mapping):
+        if "<port>" not in element.nodes or element.model is None:
+            continue
+        nodes = [node.replace(".", "_") for node in element.nodes]
+        if not any(node.startswith("xota_") for node in nodes):
+            raise RuntimeError(f"the OTA's {element.name} on {port} has no inner net to find it by")
+        signatures.add(signature(element.model, nodes))
+    if not signatures:
+        raise RuntimeError(f"the OTA has no device on {port}")
+    return signatures
+
+
+def signature(model, nodes):
+    """Model and nodes of an element, the moved port as None, drain and source unordered."""
+    nodes = [None if node == "<port>" else node for node in nodes]
+    if model and model.startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")):
+        drain, gate, source, body = nodes
+        return model, (frozenset((drain, source)), gate, body)
+    return model, tuple(nodes)
+
+
+def subckt_ports(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$((?:\n\+.*$)*)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise RuntimeError(f"no subcircuit {name}")
+    return (match.group(1) + " " + match.group(2).replace("+", " ")).split()
+
+
+def top_path(cell, ports, net):
     """Flattened name of a parent's net: a port maps to the fixture's net."""
-    ports = subckt_ports(text, cell)
     instance, nets = INSTANCES[cell]
     if net in ports:
         return nets.split()[ports.index(net)]

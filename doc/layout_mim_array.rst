@@ -166,7 +166,7 @@ when they differ from ``layout/mim_array.spice`` and ``layout/mim_load.spice``.
 It then draws each array alone in its own cell with
 ``layout/check_mim_array.tcl``, runs Magic's full DRC, writes the GDS and the
 extracted netlists to ``build/layout/``, and compares each extraction with
-its reference in netgen through ``layout/mim_lvs_setup.tcl``. That setup
+its reference in netgen through ``layout/lvs_setup.tcl``. That setup
 drops the shorted dummies, which the references do not list. Last, it runs
 the kit's ``sky130A_mr.drc`` on each GDS on one thread with the front end,
 back end and grid rules. Any DRC marker, any netgen result other than a

@@ -7,14 +7,14 @@ shift
 out=build/layout
 mkdir -p $out
 magicrc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-setup=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
+setup=layout/lvs_setup.tcl
 deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 rm -f $out/$cell.gds $out/$cell.spice $out/${cell}_lvs.out $out/${cell}_klayout.lyrdb
 
 # MAGIC
 CELL=$cell magic -dnull -noconsole -rcfile $magicrc layout/check_cell.tcl < /dev/null > $out/${cell}_magic.log 2>&1
 magic_errors=$(sed -n "s/^$cell Magic DRC errors: \([0-9]*\)\$/\1/p" $out/${cell}_magic.log)
-size=$(sed -n "s/^$cell: \(.*\)\$/\1/p" $out/${cell}_magic.log)
+size=$(sed -n "s/^$cell: \([0-9.]* x [0-9.]* um\)\$/\1/p" $out/${cell}_magic.log)
 if [ -z "$magic_errors" ] || [ ! -s $out/$cell.gds ] || [ ! -s $out/$cell.spice ]; then
     echo "$cell: Magic did not finish, see $out/${cell}_magic.log"
     exit 1

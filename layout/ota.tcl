@@ -250,8 +250,9 @@ proc ota::capacitor {x y top bottom} {
     return [expr {$x + 4.46 + 1.2}]
 }
 
-# Draws the OTA with its lower left corner at (x, y) in um.
-proc ota::draw {x y} {
+# Draws the OTA with its lower left corner at (x, y) in um. Port labels go
+# on the lower ends of the columns when label_ports is set.
+proc ota::draw {x y {label_ports 1}} {
     variable ox
     variable oy
     variable terminals
@@ -293,21 +294,31 @@ proc ota::draw {x y} {
     }
     lappend pair_sd foldn
 
+    # MIRRORS
+    # Each matched pair shares one diffusion, interdigitated A B B A about
+    # its middle: M17 and M18, M11 and M12 around shared sources, M19 and
+    # M20 with their drains at the ends.
+    set sinks_pair [list custom n 3.225 2 {vss foldp vss foldn vss foldn vss foldp vss} [lrepeat 8 nb] vss]
+    set sources_pair [list custom p 6.25 2 {vdd srcp vdd srcn vdd srcn vdd srcp vdd} [lrepeat 8 ib] vdd]
+    set control_pair [list custom n 4.3 2 {foldp vss foldn vss foldp} [lrepeat 4 ctl] vss]
+
     # ROWS
+    # The input pair has a dummy on either side with every terminal on
+    # tail, which LVS drops as shorted.
+    set dummy {plvt 5 1 1 tail tail tail tail}
     set rows [list \
         sinks [list \
             {n 4.3 2 1 nb nb vss vss} {n 0.42 1.5 1 ncb ncb vss vss} {n 4.3 2 1 pcb nb vss vss} \
-            {n 4.3 2 1 ctl ctl vss vss} {n 12.9 2 4 foldp nb vss vss} {n 12.9 2 4 foldn nb vss vss} \
-            {n 8.6 2 2 foldp ctl vss vss} {n 8.6 2 2 foldn ctl vss vss} \
+            {n 4.3 2 1 ctl ctl vss vss} $sinks_pair $control_pair \
             {n 5 0.5 1 outp ncb foldp vss} {n 5 0.5 1 outn ncb foldn vss} \
             {n 0.5 0.15 1 rb pa cms vss} {n 0.5 0.15 1 rb pb vcmi vss}] \
         sources [list \
             {p 20 2 4 ib ib vdd vdd} {p 10 2 2 nb ib vdd vdd} {p 10 2 2 ncb ib vdd vdd} \
-            {p 0.8 1.5 1 pcb pcb vdd vdd} {p 25 2 4 srcp ib vdd vdd} {p 25 2 4 srcn ib vdd vdd} \
+            {p 0.8 1.5 1 pcb pcb vdd vdd} $sources_pair \
             {p 80 2 8 tail ib vdd vdd} {p 40 2 8 etail ib vdd vdd}] \
         cascodes [list \
             {p 30 0.5 6 outp pcb srcp vdd} {p 30 0.5 6 outn pcb srcn vdd} \
-            [list custom plvt 5 1 $pair_sd $pair_gates tail] \
+            $dummy [list custom plvt 5 1 $pair_sd $pair_gates tail] $dummy \
             {plvt 4 1 1 vss cms etail etail} {plvt 4 1 1 ctl vcmi etail etail}]]
 
     set base 0
@@ -384,7 +395,7 @@ proc ota::draw {x y} {
         set low [tcl::mathfunc::min {*}$ys]
         set high [expr {max([tcl::mathfunc::max {*}$ys], $low + 0.4)}]
         rect m4 [expr {$cx - 0.2}] [expr {$low - 0.2}] [expr {$cx + 0.2}] [expr {$high + 0.2}]
-        if {$net in $ports} {
+        if {$label_ports && $net in $ports} {
             place_box [expr {$cx - 0.2}] [expr {$low - 0.2}] [expr {$cx + 0.2}] [expr {$low + 0.2}]
             label $net c metal4
             port make $index
@@ -395,6 +406,6 @@ proc ota::draw {x y} {
     return [dict create width [grid $width] height [grid $height]]
 }
 
-proc draw_ota {x y} {
-    return [ota::draw $x $y]
+proc draw_ota {x y {label_ports 1}} {
+    return [ota::draw $x $y $label_ports]
 }

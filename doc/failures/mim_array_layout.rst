@@ -61,7 +61,7 @@ Shorted dummies kept by netgen
 
 Netgen matched the 38 ratio units but kept the 39 dummies as one more device
 with both pins on vss, so the circuits did not match (6 devices against 5).
-``layout/mim_lvs_setup.tcl`` sources the kit's setup and adds ``ignore
+``layout/lvs_setup.tcl`` sources the kit's setup and adds ``ignore
 shorted sky130_fd_pr__cap_mim_m3_1``, after which both arrays match.
 
 Summing nodes coupled along the spines
