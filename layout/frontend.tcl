@@ -6,11 +6,12 @@ namespace eval frontend {
                     pixdrv outp outn}
 
     # MAIN CHANNEL
-    # Horizontal metal3 tracks under the blocks, bottom first. The summing
-    # nodes run at the top, next to the OTA and the MIM array, each between
-    # vss tracks, and the clock lines at the bottom behind another vss track.
+    # Horizontal metal3 tracks under the blocks, bottom first; a dash is an
+    # empty track. The summing nodes run at the top, next to the OTA and the
+    # MIM array, each between vss tracks one empty track away, and the clock
+    # lines at the bottom behind another vss track.
     variable tracks {vss p2db p2d p2b p2 p1db p1d p1b p1 vss pixdrv vrefn trim_gain trim_offset vcm
-                     ctrimdrv crefdrv c2b c2a vss vdd ib vcmi outn vss outp vss sumb vss pix vss}
+                     ctrimdrv crefdrv c2b c2a vss vdd ib vcmi outn vss outp vss - sumb - vss - pix - vss}
     variable track_pitch 0.8
     variable track_width 0.4
     variable device_region 21.0         ;# device row and its two channels, under the main channel
@@ -37,7 +38,7 @@ namespace eval frontend {
         {p 4 0.15 1 crefdrv p1db trim_gain vdd}
         {n 2 0.15 1 crefdrv p2d vrefn vss}
     }
-    variable device_nets {pix sumb outn outp vdd vss pixdrv crefdrv vrefn trim_gain p1 p1d p1db p2d p2db}
+    variable device_nets {pix vss sumb vdd outn outp pixdrv crefdrv vrefn trim_gain p1 p1d p1db p2d p2db}
 
     # SWITCHES
     # {in en enb out} from the bottom of the stack
@@ -72,7 +73,7 @@ proc frontend::mirror {x1 y1 x2 y2} {
 
 proc frontend::drop {net x y} {
     variable drops
-    if {$net ni $frontend::tracks} {
+    if {$net ni $frontend::tracks || $net eq "-"} {
         error "frontend: no main-channel track for $net"
     }
     lappend drops [list $net $x $y]
@@ -197,31 +198,37 @@ proc frontend::wire {} {
     }
 
     set half [expr {$track_width / 2}]
+    set left [dict create]
     set index 0
     foreach net $tracks {
         set xs {}
         if {[dict exists $reach $index]} {
             set xs [dict get $reach $index]
-        }
-        if {$net in $ports} {
+        } elseif {$net in $ports} {
             # p1b has no device in the front end, so its pin is a stub
-            lappend xs $half [expr {4 * $half}]
-        }
-        if {![llength $xs]} {
+            set xs [list $half [expr {4 * $half}]]
+        } elseif {$net ne "-"} {
             error "frontend: track $index ($net) reaches nothing"
         }
-        set yt [track_y $index]
-        ota::rect m3 [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {$yt - $half}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$yt + $half}]
+        if {[llength $xs]} {
+            set yt [track_y $index]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $half, $x1 + 1.0)}]   ;# met3.6 area
+            ota::rect m3 $x1 [expr {$yt - $half}] $x2 [expr {$yt + $half}]
+            if {![dict exists $left $net]} {
+                dict set left $net [list $x1 $yt]
+            }
+        }
         incr index
     }
 
     # PORTS
-    # Each port is labelled at the left end of its lowest track.
+    # Each port is labelled at the left end of its lowest track. The tracks
+    # stop at their last drop, to keep the summing nodes short.
     set number 1
     foreach net $ports {
-        set yt [track_y [lsearch -exact $tracks $net]]
-        ota::rect m3 0 [expr {$yt - $half}] [expr {2 * $half}] [expr {$yt + $half}]
+        lassign [dict get $left $net] x1 yt
+        ota::rect m3 $x1 [expr {$yt - $half}] [expr {$x1 + 2 * $half}] [expr {$yt + $half}]
         label $net c metal3
         port make $number
         port $number class inout

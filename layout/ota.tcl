@@ -304,7 +304,8 @@ proc ota::draw {x y {label_ports 1}} {
 
     # ROWS
     # The input pair has a dummy on either side with every terminal on
-    # tail, which LVS drops as shorted.
+    # tail, which LVS drops as shorted. It stands first in its row, next to
+    # the columns, to keep the summing nodes' gate tracks short.
     set dummy {plvt 5 1 1 tail tail tail tail}
     set rows [list \
         sinks [list \
@@ -317,8 +318,8 @@ proc ota::draw {x y {label_ports 1}} {
             {p 0.8 1.5 1 pcb pcb vdd vdd} $sources_pair \
             {p 80 2 8 tail ib vdd vdd} {p 40 2 8 etail ib vdd vdd}] \
         cascodes [list \
-            {p 30 0.5 6 outp pcb srcp vdd} {p 30 0.5 6 outn pcb srcn vdd} \
             $dummy [list custom plvt 5 1 $pair_sd $pair_gates tail] $dummy \
+            {p 30 0.5 6 outp pcb srcp vdd} {p 30 0.5 6 outn pcb srcn vdd} \
             {plvt 4 1 1 vss cms etail etail} {plvt 4 1 1 ctl vcmi etail etail}]]
 
     set base 0
