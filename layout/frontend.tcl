@@ -14,13 +14,21 @@ namespace eval frontend {
                      ctrimdrv crefdrv c2b c2a vss vdd ib vcmi outn vss outp vss - sumb - vss - pix - vss}
     variable track_pitch 0.8
     variable track_width 0.4
+    # The balance units' edges put more wiring on sumb than on pix. The pix
+    # track runs this far left of its last drop to even the two summing
+    # nodes again, because their imbalance turns into a common-mode step and
+    # into nonlinearity at ff_hot.
+    variable pix_balance 88.0
     variable device_region 21.0         ;# device row and its two channels, under the main channel
     variable column_pitch 0.9
     variable drops {}                   ;# {net x y} of every metal4 drop to the main channel
 
     # OTA columns, summing nodes first: they face the MIM array once the OTA
-    # is mirrored, and vss and vdd shield them from the other columns.
-    variable ota_columns {inp sensep vss inn sensen vdd ib cmref pa pab pb pbb outp outn vcmi refreshp refreshn
+    # is mirrored, and vss and vdd shield them from the other columns. sumb
+    # takes the outer place, which has no neighbour, because the balance
+    # units' edges already give it more capacitance than pix. The outputs
+    # stand apart, with vcmi between them.
+    variable ota_columns {sensen inn vss sensep inp vdd ib outp refreshn cmref outn refreshp pa pab pb pbb vcmi
                           nb ncb pcb tail etail srcp srcn foldp foldn ctl cms rb rpt rnt}
 
     # OTA ports and the front-end nets on them
@@ -38,7 +46,7 @@ namespace eval frontend {
         {p 4 0.15 1 crefdrv p1db trim_gain vdd}
         {n 2 0.15 1 crefdrv p2d vrefn vss}
     }
-    variable device_nets {pix vss sumb vdd outn outp pixdrv crefdrv vrefn trim_gain p1 p1d p1db p2d p2db}
+    variable device_nets {sumb vss pix vdd outn outp pixdrv crefdrv vrefn trim_gain p1 p1d p1db p2d p2db}
 
     # SWITCHES
     # {in en enb out} from the bottom of the stack
@@ -213,6 +221,9 @@ proc frontend::wire {} {
         if {[llength $xs]} {
             set yt [track_y $index]
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+            if {$net eq "pix"} {
+                set x1 [expr {$x1 - $frontend::pix_balance}]
+            }
             set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $half, $x1 + 1.0)}]   ;# met3.6 area
             ota::rect m3 $x1 [expr {$yt - $half}] $x2 [expr {$yt + $half}]
             if {![dict exists $left $net]} {
