@@ -305,22 +305,25 @@ proc ota::draw {x y {label_ports 1}} {
     # ROWS
     # The input pair has a dummy on either side with every terminal on
     # tail, which LVS drops as shorted. It stands first in its row, next to
-    # the columns, to keep the summing nodes' gate tracks short.
+    # the columns, to keep the summing nodes' gate tracks short. The CMFB's
+    # devices (M21 to M25) come next to the columns too: wiring on cms and rb
+    # divides the sense capacitors' signal.
     set dummy {plvt 5 1 1 tail tail tail tail}
     set rows [list \
         sinks [list \
+            {n 0.5 0.15 1 rb pa cms vss} {n 0.5 0.15 1 rb pb vcmi vss} \
             {n 4.3 2 1 nb nb vss vss} {n 0.42 1.5 1 ncb ncb vss vss} {n 4.3 2 1 pcb nb vss vss} \
             {n 4.3 2 1 ctl ctl vss vss} $sinks_pair $control_pair \
-            {n 5 0.5 1 outp ncb foldp vss} {n 5 0.5 1 outn ncb foldn vss} \
-            {n 0.5 0.15 1 rb pa cms vss} {n 0.5 0.15 1 rb pb vcmi vss}] \
+            {n 5 0.5 1 outp ncb foldp vss} {n 5 0.5 1 outn ncb foldn vss}] \
         sources [list \
+            {p 40 2 8 etail ib vdd vdd} \
             {p 20 2 4 ib ib vdd vdd} {p 10 2 2 nb ib vdd vdd} {p 10 2 2 ncb ib vdd vdd} \
             {p 0.8 1.5 1 pcb pcb vdd vdd} $sources_pair \
-            {p 80 2 8 tail ib vdd vdd} {p 40 2 8 etail ib vdd vdd}] \
+            {p 80 2 8 tail ib vdd vdd}] \
         cascodes [list \
             $dummy [list custom plvt 5 1 $pair_sd $pair_gates tail] $dummy \
-            {p 30 0.5 6 outp pcb srcp vdd} {p 30 0.5 6 outn pcb srcn vdd} \
-            {plvt 4 1 1 vss cms etail etail} {plvt 4 1 1 ctl vcmi etail etail}]]
+            {plvt 4 1 1 vss cms etail etail} {plvt 4 1 1 ctl vcmi etail etail} \
+            {p 30 0.5 6 outp pcb srcp vdd} {p 30 0.5 6 outn pcb srcn vdd}]]
 
     set base 0
     set right $left
