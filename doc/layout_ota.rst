@@ -1,16 +1,17 @@
 OTA layout
 ==========
 
-``ota`` is drawn by ``layout/ota.tcl``, whose proc ``draw_ota x y`` paints
-the folded-cascode OTA, its switched-capacitor CMFB and its four
-bootstrapped switches flat into Magic's edit cell with the lower left corner
-at (x, y) um. Every transistor and MIM unit comes from the kit's generators
+``ota`` is drawn by ``layout/ota.tcl``, whose proc ``draw_ota x y
+?label_ports?`` paints the folded-cascode OTA, its switched-capacitor CMFB
+and its four bootstrapped switches flat into Magic's edit cell with the
+lower left corner at (x, y) um. With ``label_ports`` at 0 it draws no port
+labels, which is how the front end calls it. Every transistor and MIM unit comes from the kit's generators
 in Magic's sky130A technology with the schematic's W, L and nf (the
 generator takes the finger width W/nf), and each generated cell is flattened
 at once. The switches come from ``draw_switch_boot`` (see the note
 "Bootstrapped switch layout"), sourced from ``layout/switch_boot.tcl``.
 
-The cell is 129.03 um wide and 119.38 um high (about 15 400 um2). Most of
+The cell is 125.96 um wide and 120.12 um high (about 15 100 um2). Most of
 that is routing channels and the column field, so a denser second cut is
 expected.
 
@@ -21,12 +22,17 @@ From bottom to top the cell holds three device rows, the CMFB capacitors and
 the four switches. A field of vertical metal4 columns, one per net at a
 pitch of 0.9 um, fills the left 31 um of the cell.
 
-- Sinks (substrate, y = 4.9 um): M3, M5, M6, M26, M17, M18, M19, M20, M15,
-  M16, M21, M22.
-- Top sources and bias (n-well on ``vdd``, y = 24.2 um): M1, M2, M4, M7,
-  M11, M12, M8, M23.
-- Cascodes and pairs (y = 48.5 um): M13 and M14 on ``vdd``, the input pair
-  in its own n-well on ``tail``, M24 and M25 in a well on ``etail``.
+- Sinks (substrate): M21, M22, M3, M5, M6, M26, M17 with M18, M19 with
+  M20, M15, M16.
+- Top sources and bias (n-well on ``vdd``): M23, M1, M2, M4, M7, M11 with
+  M12, M8.
+- Cascodes and pairs: the input pair in its own n-well on ``tail`` between
+  its two dummies, M24 and M25 in a well on ``etail``, M13 and M14 on
+  ``vdd``.
+
+The CMFB's devices stand first in their rows, next to the column field,
+because wiring on ``cms`` and ``rb`` divides the signal of the small sense
+capacitors (see the failure note on front-end linearity).
 - C1 to C4 (y = 70.8 um), 2.6 x 2.6 um each, 5.66 um apart.
 - x1 to x4 stacked at a pitch of 11.1 um from y = 79.8 um, the pitch that
   keeps their deep n-wells apart.
@@ -54,20 +60,30 @@ stripes alternate between a drain and ``tail``, and each drain stripe is
 shared by two fingers of one device, so both devices have their centroid on
 the middle stripe. The outer stripes are drains of M9 (``foldn``).
 
-The pair has no dummy fingers yet. A dummy with all its terminals on
-``tail`` was tried, and netgen (with the kit's ``sky130A_setup.tcl``) kept
-it as a device, which gave 95 devices against 94. A dummy that ends the
-finger row also has to share a stripe with ``foldn``, so it would load one
-side of the pair only.
+A dummy device of one 5 um finger stands on either side of the pair, with
+drain, gate, source and body on ``tail``. LVS drops such shorted devices
+(signoff's does, and ``layout/lvs_setup.tcl`` tells netgen to), so the
+reference needs no dummies. They are devices of their own diffusion, not end
+fingers of the pair: an end finger must share a stripe with ``foldn`` and
+then has a terminal off ``tail``, which LVS keeps (see the failure note).
 
-The mirror pairs (M11 and M12, M13 and M14, M15 and M16, M17 and M18, M19
-and M20) stand side by side in one orientation, not interdigitated.
+The pair stands first in its row, next to the column field, so the gate
+tracks of ``inp`` and ``inn`` are short.
+
+The mirror pairs share a diffusion each where their sources meet. M17 and
+M18 are eight fingers A B B A A B B A ... in the order ``foldp``,
+``foldn``, ``foldn``, ``foldp`` on the drain stripes, around shared ``vss``
+sources, and M11 and M12 the same around ``vdd``. M19 and M20 are four
+fingers A B B A with the ``foldp`` drains at the ends. M13 and M14, and M15
+and M16, have separate sources and drains, so they stand side by side in
+one orientation.
 
 Ports
 -----
 
 Every port is labelled on metal4 at the lower end of its column, which is
-0.4 um wide.
+0.4 um wide. The table gives the default column order. The front end passes
+its own order, with the summing nodes first.
 
 .. list-table::
    :header-rows: 1
@@ -93,15 +109,17 @@ Checks
 ``make layout-ota`` runs ``layout/check_cell.sh ota``. It draws the OTA alone
 into a cell ``ota`` with ``layout/check_cell.tcl``, runs Magic DRC
 (``drc(full)``), writes the GDS and the extracted netlist into
-``build/layout/``, runs netgen LVS with the kit's ``sky130A_setup.tcl``
-against ``build/layout/ota_schematic.spice`` and runs the kit's KLayout
-deck ``sky130A_mr.drc`` on one thread with the front-end, back-end and
-off-grid rules. The reference is ``build/xschem/ota.spice`` without C5 to
-C13 followed by ``build/xschem/switch_boot.spice`` without C2 to C4, and
+``build/layout/``, runs netgen LVS with the setup ``layout/lvs_setup.tcl``
+(the kit's ``sky130A_setup.tcl``, with shorted MIM units and LVT
+transistors dropped) against ``build/layout/ota_schematic.spice`` and runs
+the kit's KLayout deck ``sky130A_mr.drc`` on one thread with the front-end,
+back-end and off-grid rules. The reference is ``build/xschem/ota.spice``
+without C5 to C13 followed by ``build/xschem/switch_boot.spice`` without C2 to C4, and
 netgen flattens the four switch instances. The target fails on any error,
 on a mismatch or a property error, and when a tool leaves no report.
 
-Results of ``make layout-ota`` on the commit that adds this note:
+Results of ``make layout-ota`` on the commit that adds the pair's dummies
+and the interdigitated mirrors:
 
 .. list-table::
    :header-rows: 1
@@ -112,17 +130,15 @@ Results of ``make layout-ota`` on the commit that adds this note:
      - 0 errors
    * - KLayout DRC, ``sky130A_mr.drc`` (feol, beol, offgrid; thr = 1)
      - 0 errors
-   * - netgen LVS, 94 devices and 59 nets on both sides
+   * - netgen LVS, 94 devices and 59 nets on both sides (dummies dropped)
      - Circuits match uniquely, no property errors
 
 Not done yet
 ------------
 
-- The input pair has no dummies (see above), and the mirrors are not
-  interdigitated.
-- The extracted netlist has not been simulated, and its wiring capacitance
-  has not been compared with the estimated loads C5 to C13.
+- M13 and M14, and M15 and M16, are not interdigitated.
 - Antenna and density rules were not checked. The KLayout deck's floating
   metal and seal ring groups were not run.
-- The cell was drawn alone. Placing it in the front end has not been tried,
-  and its ports sit at the lower ends of columns deep inside the cell.
+- The cell is simulated extracted only inside the front end (see the note
+  "Front-end layout"), and only there was its wiring capacitance compared
+  with the estimated loads.

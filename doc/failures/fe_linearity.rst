@@ -28,3 +28,61 @@ Fix
 
 In the CI run of commit 88a098f ``fe_transfer`` gives 0.059% at tt, 0.056%
 at ss_cold and 0.067% at ff_hot.
+
+Extracted front end at ff_hot
+-----------------------------
+
+With the front end drawn, ``fe_transfer`` on its extraction gave 0.144% of
+full scale at ff_hot against 0.1% (0.047% at tt and 0.041% at ss_cold),
+where the drawn schematic without wire loads gives 0.080% at ff_hot. Each
+figure below is from a scratch run of ``signoff sim signoff/column.toml
+fe_transfer --corner ff_hot`` on the extraction, or with ``--schematic``
+on the drawn schematic.
+
+The extraction also turned the summing nodes' common-mode step from
++17.4 mV to -4.8 mV and the p2 output common mode from +37.7 mV to -11.0 mV
+at ff_hot. The output swing stays inside the schematic's (side A reaches
+0.825 V against 0.827 V), so the range is not what bends the transfer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - layout change
+     - fe_inl at ff_hot (%)
+   * - first cut (commit 666edc7)
+     - none
+     - 0.1437
+   * - 1 (commit f99c23b)
+     - summing nodes given equal wiring (135.7 and 135.6 fF): sumb's
+       columns at the outer place, a balance run on the pix track; outputs'
+       columns apart
+     - 0.1352
+   * - 2 (commit 565f5e1)
+     - the CMFB's devices M21 to M25 first in their rows, next to the
+       column field: wiring on cms from 40.2 to 28.4 fF and on rb from
+       32.5 to 22.6 fF
+     - 0.1087
+   * - 3 (not kept)
+     - also M26 and M19 with M20 first in the sinks row, and the CMFB's
+       inner columns nearest the rows with bias columns between them
+     - 0.6486
+
+- Attempt 2 shows the lever. The CMFB senses the summing nodes through two
+  small MIM capacitors (30 fF together) onto cms, so every femtofarad of
+  wiring on cms divides the sensed common mode and slows the common-mode
+  loop, whose tail in p2 the note on noise already names as the cause of the
+  bow at ff_hot. The schematic estimates 2 fF on cms.
+- Attempt 3 moved the fold nodes' control devices and gave a much larger
+  common-mode step (+20.6 mV) and side-B lift (63 mV). It was not analysed
+  further and was taken back.
+- What is left is mostly the CMFB's own layout: cms and rb run from the
+  sinks row to the capacitor row (about 65 um of metal4 each) and couple to
+  each other and to pcb. Larger sense capacitors, or the CMFB drawn as a
+  compact block beside its capacitors, are the next levers; both change the
+  OTA beyond reordering its rows.
+
+On the layout of attempt 2 the other corners read 0.0335% at tt and
+0.0737% at ss_cold, with the zero point at 172.8, 200.3 and 148.0 fF (tt,
+ss_cold, ff_hot). The row misses by 0.009% at ff_hot and stays on the
+pending list with this figure.

@@ -41,3 +41,18 @@ between them. What remains is mostly in the MIM array (38 fF on pix and
 66 fF on sumb alone, see the note "MIM arrays of the front end") and the
 OTA's gate channels, where the ``inp`` and ``inn`` tracks still run side by
 side to the input pair.
+
+Summing nodes out of balance
+----------------------------
+
+The schematic balances node B against node A with 13 MIM units, and its
+estimated wire loads are equal (5 fF each). In the extraction of commit
+666edc7 sumb carried 145.2 fF of wiring and pix 122.2 fF, mostly from the
+edges of the 13 balance units (about 23 fF to vss). The summing nodes'
+common-mode step at tt turned from +11.7 mV on the drawn schematic to
+-8.7 mV. sumb's columns now take the outer places in the OTA's field and
+the device row's, which have no neighbour, and the pix track runs 88 um
+past its last drop. Both nodes then carry 135.6 to 135.7 fF. The step did
+not come back (-8.8 mV at tt), and fe_inl at ff_hot moved only from 0.144%
+to 0.135%; the larger part was the CMFB's wiring (see the failure note on
+front-end linearity).

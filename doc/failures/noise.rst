@@ -79,3 +79,61 @@ Analysis
 
 Four attempts leave the best built figure at 12.46 aF at ss_cold (attempt
 2). The row stays on the pending list with the CI run's figures.
+
+Drawn front end
+---------------
+
+With the front end drawn and extracted, the summing nodes carry about
+122 fF (pix) and 145 fF (sumb) of wiring where the schematic estimated 5 fF
+each, and the noise rose at every corner. Each figure below is from a
+scratch run of ``signoff sim signoff/column.toml fe_noise --corner C`` on
+the extracted front end. The drawn schematic, without wire loads
+(``--schematic``), gave 11.75 aF at tt with 860 fF on each node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - layout change
+     - wiring on pix and sumb (fF)
+     - noise at tt (aF)
+   * - first cut
+     - ports labelled at the left edge of the cell, shields next to the
+       summing tracks
+     - 147.0, 149.7
+     - 12.65
+   * - 5
+     - summing tracks end at their last drop, one empty track between them
+       and their vss shields
+     - 124.5, 148.0
+     - 12.57
+   * - 6
+     - input pair first in its row, next to the OTA's columns
+     - 122.2, 145.2
+     - 12.53
+   * - 7
+     - summing-channel pitch in the MIM array from 1.6 to 2.4 um (not kept)
+     - 121.7, 144.9
+     - 12.53
+
+Attempt 6 was then followed by layout changes for fe_inl (see the failure
+note on front-end linearity), which balanced the two summing nodes at
+135.7 and 135.6 fF of wiring. On that layout (commit 565f5e1) the extracted
+front end gives 12.54 aF at tt, 13.21 aF at ss_cold and 12.00 aF at ff_hot,
+and cm_imbalance_noise 0.002, 0.82 and 0.88 aF. At tt the terms are
+10.19 aF from the front-end OTA, 5.30 aF from the switches and 5.01 aF from
+integrator 1, against 9.58, 4.86 and 4.75 aF on the drawn schematic, with
+996 fF on each node against 860 fF.
+
+- The wiring raises the summing nodes from 860 fF to 996 fF at tt. The OTA's noise gain and the switches' kT/C grow with
+  them.
+- Most of what is left is in the MIM array: its channel tracks and spines,
+  which keep their capacitance to the substrate and vss however widely the
+  shields are spaced (attempt 7), and the top plates' edges, 1.8 fF a unit,
+  23 fF of it from the 13 balance units on sumb.
+- A layout change alone cannot recover the 0.5 aF at tt and 1.3 aF at
+  ss_cold. The levers are in the circuit, as listed above: integrator 1's
+  capacitors twice as large or a smaller input pair.
+
+The row now misses at tt and ss_cold on the extracted front end and stays on
+the pending list.

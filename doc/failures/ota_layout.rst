@@ -42,5 +42,10 @@ Two pair dummies with drain, gate, source and body on ``tail`` were drawn
 as separate devices beside the pair. netgen merged them into one device and
 reported 95 devices against 94, because the kit's setup does not drop
 shorted devices. A second try with the dummies as end fingers of the pair
-on ``foldn`` failed the same way. The dummies were taken out, and the note
-"OTA layout" lists them as not done.
+on ``foldn`` failed the same way. The dummies were first taken out. They are
+back as separate devices with every terminal on ``tail``, and
+``layout/lvs_setup.tcl`` now adds ``ignore shorted`` for the LVT device, as
+signoff's LVS does. A scratch netgen run showed that ``ignore shorted``
+drops a device only when all four terminals share one net: one with drain,
+gate and source on one net and the body on another was kept. End fingers
+would always have the body off their drain net, so they stay out.

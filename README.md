@@ -19,7 +19,7 @@ The front end and modulator are designed after *A 10 Bit Interface Circuit for a
 
 ## Results
 
-Every analog figure below is from the schematic (transistors with junction areas and estimated wire loads). Nothing here is extracted or from the model yet. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and is reported as one.
+Every analog figure in the first table is from the schematic (transistors with junction areas and estimated wire loads). The drawn front end's extracted figures follow under "Drawn front end"; nothing is from the model yet. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and is reported as one.
 
 The figures are from the CI runs of commits 728856e and a53e939, both `.ci/run` on a clean clone, which gave the same figures and ended in SIGNOFF OPEN with every row met except the ones in `signoff/pending`. The run of a53e939 also judged the decimator's rows and both planted faults. The CI runs of commits d76e499 and 89ec539 gave the same figures again and took 56.3 and 49.6 minutes (see Run times).
 
@@ -54,6 +54,21 @@ Front-end figures from `fe_transfer` in the same run:
 | summing nodes' p1-to-p2 step (mV) | 11.4 | 7.1 | 17.0 |
 | p2 output common mode against vcm (mV) | 25.1 | 18.8 | 36.5 |
 | zero point (fF) | 164.0 | 191.5 | 139.2 |
+
+### Drawn front end
+
+The front end is drawn as one flat cell (`doc/layout_frontend.rst`, picture in `doc/layout_frontend.png`). From this branch on, `signoff/column.toml` simulates its extraction in every bench, but the whole column has not been run on it yet. The figures below are from `signoff run signoff/frontend.toml` on commit 565f5e1, which ended in SIGNOFF PASS, and from scratch runs of `signoff sim signoff/column.toml BENCH --corner C` on the same layout.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| drc, lvs, pex of the drawn front end | 0 errors, match | pass | | | met |
+| fe_phase_margin (`frontend.toml`) | 55 deg | 85.57 | 83.94 | 86.05 | met |
+| fe_inl, best-fit line | 0.1% FS | 0.0335% | 0.0737% | 0.1087% | missed at ff_hot, pending |
+| noise at 125 C, estimate | 12 aF | 12.54 aF | 13.21 aF | 12.00 aF | missed at tt and ss_cold, pending |
+| cm_imbalance_noise (own row), at 125 C | 2 aF | 0.002 aF | 0.816 aF | 0.878 aF | met |
+| planted fault `c2b_unit_on_vss` | caught | caught by lvs | | | met |
+
+The extraction adds about 136 fF of wiring to each summing node and 354 to 374 fF to each output, against 5 fF and 10 fF estimated on the schematic (`doc/layout_frontend.rst`). The misses and the layout attempts behind them are in `doc/failures/fe_linearity.rst` and `doc/failures/noise.rst`.
 
 Block benches, from `make blocks` and scratch `signoff sim` runs at the crossings (details in `doc/block_benches.rst`). Each figure was recorded in the commit named, and the block's schematic has not changed since:
 
@@ -102,6 +117,9 @@ The project needs ngspice 45, xschem, Icarus Verilog, OpenROAD with Yosys, KLayo
 | `make scaling` | the difference-equation run that sets the loop scaling and the expected densities |
 | `make blocks` | block benches outside CI, recorded in `doc/block_benches.rst` |
 | `make decimator`, `make decimator-flow` | the decimator's lint and RTL benches, and its routed flow |
+| `make layout` | draws the front end as one flat cell, with Magic and KLayout DRC and netgen LVS against its netlist without wire loads |
+| `make layout-gds` | draws the front end only, for signoff (`make signoff` runs it) |
+| `make doc/layout_frontend.png` | the picture of the front-end layout |
 | `make layout-switch`, `make layout-ota`, `make layout-mim` | draws `switch_boot`, the OTA and the MIM arrays alone, with Magic and KLayout DRC and netgen LVS |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/block_benches.rst` |
 | `signoff sim signoff/column.toml BENCH --corner C` | one bench at one corner while designing |
@@ -114,11 +132,11 @@ spice/column.spice   the column subcircuit, with its logic in sky130_fd_sc_hd ce
 benches/         ngspice decks and command benches, one a bench; blocks.toml for the block benches and crossings
 python/holvex/   measurements: windowed density, fits, loop gain, noise, the difference equation
 tests/           unit tests; tests/cases/ holds the inputs that the tests write themselves, tests/faults/ the planted faults
-signoff/         column.toml, the locked column.limits.toml and the pending list
+signoff/         column.toml and frontend.toml, their locked limits and the pending list
 rtl/             the sinc-cubed decimator
 verif/           the decimator's self-checking bench and reset test, with their Icarus scripts
 flow/            the decimator's OpenROAD flow script, configuration and constraints
-layout/          Magic scripts of the drawn parts of the front end, with their standalone checks
+layout/          Magic scripts of the front end and its parts, their checks and the layout picture
 doc/             design review table, block bench results, noise method, design failure notes
 ```
 
@@ -143,6 +161,6 @@ doc/             design review table, block bench results, noise method, design 
 
 - The noise estimate misses its limit at ss_cold (see the table). Four recorded attempts and their analysis are in `doc/failures/noise.rst`.
 - CI takes about an hour, over the 45 minutes aimed at (see Run times).
-- The front end is drawn only in parts. `switch_boot` (`make layout-switch`, `doc/layout_switch_boot.rst`), the OTA with its four switches (`make layout-ota`, `doc/layout_ota.rst`) and the MIM array with its output load (`make layout-mim`, `doc/layout_mim_array.rst`) pass Magic DRC, KLayout DRC and netgen LVS alone. The flat front-end cell is not drawn, so no figure is extracted yet. The OTA's input pair has no dummies yet, because a dummy device is one more device than the schematic holds in LVS, and its mirrors are not interdigitated. Extracting the MIM array alone put about 38 fF of wiring on node A (pix) and 66 fF on node B (sumb), where the schematic estimates 5 fF each, so noise and cm_imbalance_noise must be rerun on the drawn front end.
-- The modulator model and its planted fault, and the planted layout fault, are not built. The decimator's bench is driven by an ideal second-order loop of its own until the model lands.
+- The front end is drawn as one flat cell (`make layout`, `doc/layout_frontend.rst`) and signed off alone in `signoff/frontend.toml`, and every column bench now simulates its extraction. The extraction puts about 122 fF of wiring on pix and 145 fF on sumb, where the schematic estimated 5 fF each, so the noise estimate now misses at tt too and fe_inl misses at ff_hot by 0.009% (see the failure notes on noise and on front-end linearity). The whole column, the column read and the CI run time have not been run on the extracted front end yet.
+- The modulator model and its planted fault are not built. The decimator's bench is driven by an ideal second-order loop of its own until the model lands.
 - The ota and frontend schematics are still drawn with labels; they are to be redrawn with wires when the front end is drawn.
