@@ -93,7 +93,7 @@ layout-gds:
 	CELL=frontend magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_cell.tcl </dev/null >build/layout/frontend_magic.log 2>&1
 	@grep -q '^frontend Magic DRC errors: ' build/layout/frontend_magic.log || { echo "Magic did not finish, see build/layout/frontend_magic.log"; exit 1; }
 
-doc/layout_frontend.png: layout/plot_layout.py
+doc/layout_frontend.png: layout/plot_layout.py $(wildcard layout/*.tcl)
 	$(MAKE) layout-gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/frontend.gds $@ 1200
 
