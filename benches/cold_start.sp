@@ -35,9 +35,10 @@ xcol vdd 0 clk rst vrefp vrefn vcmi vcm ibias trim_gain trim_offset pix pixdrv b
 * MEASUREMENTS
 * Each OTA's sensed common mode at the end of p2 of every cycle, against its
 * reference: the summing nodes against vcmi in the front end, the outputs
-* against vcm in the integrators.
+* against vcm in the integrators. The front end is the flat extraction of
+* its layout, where the OTA's tail is named xota_tail.
 .save v(pix) v(xcol.xfe.sumb) v(xcol.v1p) v(xcol.v1n) v(xcol.v2p) v(xcol.v2n) v(vcmi) v(vcm) v(vdd)
-+ v(xcol.xfe.xota.tail) v(xcol.xint1.xota.tail) v(xcol.xint2.xota.tail) v(xcol.xint1.suma) v(xcol.xint1.sumb)
++ v(xcol.xfe.xota_tail) v(xcol.xint1.xota.tail) v(xcol.xint2.xota.tail) v(xcol.xint1.suma) v(xcol.xint1.sumb)
 .tran 100n {tstart + cycles*period} 0 100n
 
 .control
@@ -71,7 +72,7 @@ echo "int2_cm_mv = $&int2_mv"
 echo "fe_cm_last_change_mv = $&fe_change"
 * Tail headroom of each OTA's input pair at the end of the run
 let last = tstart + cycles*period - 30n
-meas tran fe_tail find v(xcol.xfe.xota.tail) at=$&last
+meas tran fe_tail find v(xcol.xfe.xota_tail) at=$&last
 meas tran int1_tail find v(xcol.xint1.xota.tail) at=$&last
 meas tran int2_tail find v(xcol.xint2.xota.tail) at=$&last
 meas tran supply_end find v(vdd) at=$&last
