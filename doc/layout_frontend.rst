@@ -217,6 +217,13 @@ linearity).
 Not done
 --------
 
+- The whole column has not been run on the extraction: not column_read,
+  column_offset, column_current, int_loop and cm_loop at ss_cold and
+  ff_hot, cold_start at ff_hot, nor ``make blocks`` and ``make crossings``,
+  which now use it too. int_loop and cm_loop were run at tt and cold_start
+  at tt and ss_cold, all met (README). cold_start probes the front end's tail by its flat name
+  (``xota_tail``); signoff did not map the schematic's name in that deck.
+
 - Antenna and density rules were not run, nor the KLayout deck's floating
   metal and seal ring groups.
 - The channel takes the full width of the cell, and the region left of the

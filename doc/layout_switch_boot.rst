@@ -100,7 +100,8 @@ Checks
 ``make layout-switch`` runs ``layout/check_cell.sh switch_boot``. It draws the
 switch alone into a cell ``switch_boot`` with ``layout/check_cell.tcl``,
 runs Magic DRC, writes the GDS and the extracted netlist into
-``build/layout/``, runs netgen LVS with the kit's ``sky130A_setup.tcl``
+``build/layout/``, runs netgen LVS with ``layout/lvs_setup.tcl`` (the kit's
+``sky130A_setup.tcl`` with shorted MIM units and LVT transistors dropped)
 against a copy of ``build/xschem/switch_boot.spice`` without its ideal wire
 loads (C2, C3, C4), and runs the kit's KLayout deck ``sky130A_mr.drc`` on
 one thread with the front-end, back-end and off-grid rules. The target fails

@@ -57,7 +57,7 @@ Front-end figures from `fe_transfer` in the same run:
 
 ### Drawn front end
 
-The front end is drawn as one flat cell (`doc/layout_frontend.rst`, picture in `doc/layout_frontend.png`). From this branch on, `signoff/column.toml` simulates its extraction in every bench, but the whole column has not been run on it yet. The figures below are from `signoff run signoff/frontend.toml` on commit 565f5e1, which ended in SIGNOFF PASS, and from scratch runs of `signoff sim signoff/column.toml BENCH --corner C` on the same layout.
+The front end is drawn as one flat cell (`doc/layout_frontend.rst`, picture in `doc/layout_frontend.png`). From this branch on, `signoff/column.toml` simulates its extraction in every bench, but the whole column has not been run on it yet. The front end's own common-mode loop reads 95.1 and 106.3 deg in cm_loop at tt, with 16.3 and 10.5 dB of loop gain at 1 kHz. The figures below are from `signoff run signoff/frontend.toml` on commit 565f5e1, which ended in SIGNOFF PASS, and from scratch runs of `signoff sim signoff/column.toml BENCH --corner C` on the same layout.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -66,6 +66,10 @@ The front end is drawn as one flat cell (`doc/layout_frontend.rst`, picture in `
 | fe_inl, best-fit line | 0.1% FS | 0.0335% | 0.0737% | 0.1087% | missed at ff_hot, pending |
 | noise at 125 C, estimate | 12 aF | 12.54 aF | 13.21 aF | 12.00 aF | missed at tt and ss_cold, pending |
 | cm_imbalance_noise (own row), at 125 C | 2 aF | 0.002 aF | 0.816 aF | 0.878 aF | met |
+| int1_phase_margin, int2_phase_margin | 45 deg | 86.65, 80.43 | | | met (tt only run) |
+| cm_phase_margin, worst of three OTAs | 45 deg | 63.81 | | | met (tt only run) |
+| int1_input_cm (own row) | 0.55 V | | 0.466 V | | met |
+| int1_tail_headroom (own row) | 0.15 V | 0.772 V | 0.424 V | | met (ff_hot not run) |
 | planted fault `c2b_unit_on_vss` | caught | caught by lvs | | | met |
 
 The extraction adds about 136 fF of wiring to each summing node and 354 to 374 fF to each output, against 5 fF and 10 fF estimated on the schematic (`doc/layout_frontend.rst`). The misses and the layout attempts behind them are in `doc/failures/fe_linearity.rst` and `doc/failures/noise.rst`.
