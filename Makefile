@@ -6,7 +6,7 @@ CELLS := bias switch_boot ota comparator clockgen frontend integrator1 integrato
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist test signoff check scaling blocks crossings offset-shortcut decimator decimator-flow layout-switch layout-ota layout-mim clean
+.PHONY: all netlist test signoff check scaling blocks crossings offset-shortcut model-static model-linearity decimator decimator-flow layout-switch layout-ota layout-mim clean
 
 all: netlist
 
@@ -70,6 +70,22 @@ SHORTCUT_SAMPLES := 3
 offset-shortcut: netlist
 	signoff sim benches/blocks.toml column_offset --corner tt --samples $(SHORTCUT_SAMPLES) --out build/signoff/shortcut.offset
 	signoff sim benches/blocks.toml zero_read --corner tt --samples $(SHORTCUT_SAMPLES) --out build/signoff/shortcut.read
+
+# MODEL
+# The model from each corner's block runs: its densities at the read's five
+# gaps, and the full linearity over the pixel range, recorded in
+# doc/model.rst. One corner a run, two simulations at a time.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-static: netlist
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim benches/blocks.toml model_static --corner $$corner --out build/signoff/model_static.$$corner || exit 1; \
+	done
+
+model-linearity: netlist
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim benches/blocks.toml model_linearity --corner $$corner --out build/signoff/model_linearity.$$corner || exit 1; \
+	done
 
 # DECIMATOR
 # The RTL benches and the routed flow as CI runs them, after a lint.

@@ -16,6 +16,9 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from holvex import design, density, fit, ngspice, scaling  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import model_blocks  # noqa: E402
+
 # TIMING
 RESET_CYCLES = 4
 SETTLE_CYCLES = 16
@@ -139,6 +142,11 @@ def main():
     run_dir = Path(env.get("SIGNOFF_DIR", "."))
     gaps = design.READ_GAPS_UM
 
+    # MODEL, ITS BLOCK RUNS BESIDE THE GAPS
+    model_pool = ThreadPoolExecutor(max_workers=1)
+    modelled = model_pool.submit(model_blocks.static_densities, run_dir / "model", env, design.READ_CAPACITANCES,
+                                 RESET_CYCLES, SETTLE_CYCLES, workers=1)
+
     # RUNS
     folders = [run_dir / f"gap{index}" for index in range(len(gaps))]
     for folder, gap in zip(folders, gaps):
@@ -164,6 +172,13 @@ def main():
     print(f"int2_swing_v = {max(swings2):.4f}")
     print(f"deviation_pct = {fit.deviation_pct(measured, expected):.4f}")
     print(f"error_pct = {fit.endpoint_error_pct(design.READ_CAPACITANCES, measured):.4f}")
+
+    # MODEL AGREEMENT
+    # The model runs without noise, as the transistors do in a transient.
+    model_densities = modelled.result()
+    for index, value in enumerate(model_densities):
+        print(f"model_density_{index} = {value:.6f}")
+    print(f"model_agreement_pct = {fit.deviation_pct(model_densities, measured):.4f}")
 
 
 if __name__ == "__main__":

@@ -105,20 +105,20 @@ whose window lies wholly after reset.
 Verification
 ------------
 
-``decimator_bench`` drives the decimator with the bitstream of an ideal
-second-order delta-sigma loop (``bench_modulator``), which uses the column's
-loop scaling (0.125 into integrator 1, 0.3 and 0.075 into integrator 2). Its
-input is a sine of half the feedback level at 250 Hz with a uniform dither of
-1e-3 from a fixed seed. After 512 words from the loop, the bench holds the
-bit at 1 and then at 0 for four words each, so the two full-scale codes are
-reached. Every word is compared with a reference that the bench computes by
-direct convolution of the recorded bits with the sinc-cubed impulse response
-(382 taps, built by convolving three boxes of 128). A word that differs,
-comes on the wrong cycle or is unknown counts as a failure, as does every
-missing or extra word, and the bench prints ``failures``. To drive the bench
-from the modulator model, its module is instantiated in place of
-``bench_modulator`` in the bench's stimulus section, with the same ``clk``,
-``rst`` and ``bs``, and its file is added to ``verif/decimator_bench.sh``.
+``decimator_bench`` drives the decimator with the bitstream of the modulator
+model (``model/modulator_model.sv``) at the design's nominal coefficients,
+which ``python3 -m holvex.model`` prints as plusargs: the front end's gain of
+Vx over C2, 0.35 and 0.125 into integrator 1, 0.3 and 0.075 into
+integrator 2, ideal blocks and 0.5 mV rms of front-end noise from a fixed
+seed. Its pixel is a 250 Hz sine of 52 fF about the front end's zero point,
+which swings the loop's input over about half the feedback level. After 512
+words from the loop, the bench holds the bit at 1 and then at 0 for four
+words each, so the two full-scale codes are reached. Every word is compared
+with a reference that the bench computes by direct convolution of the
+recorded bits with the sinc-cubed impulse response (382 taps, built by
+convolving three boxes of 128). A word that differs, comes on the wrong cycle
+or is unknown counts as a failure, as does every missing or extra word, and
+the bench prints ``failures``.
 
 ``decimator_reset`` runs in Icarus from an unknown state, with ``rst`` and
 ``bs`` both unknown for four cycles. It first makes sure that the outputs

@@ -22,16 +22,30 @@ module decimator_bench;
   always #HALF_PERIOD clk = ~clk;
 
   // STIMULUS
-  // The ideal loop stands in for the modulator. The real-number model can take
-  // its place here with the same clk, rst and bs.
+  // The modulator model with the design's nominal coefficients, from the
+  // plusargs that decimator_bench.sh passes, and a pixel sine at 250 Hz that
+  // swings the loop's input over half the feedback level.
+  localparam real PI              = 3.14159265358979;
+  localparam int  SINE_PERIOD     = 2048;   // clk cycles
+  localparam real SINE_MID_FF     = 164.0;  // the nominal front end's zero point
+  localparam real SINE_AMPLITUDE  = 52.0;   // fF
+
   logic modulated;
   logic forced;
   logic level;
+  real  pixel_ff = SINE_MID_FF;
+  int   sine_cycle = 0;
 
-  bench_modulator stimulus (
-    .clk (clk),
-    .rst (rst),
-    .bs  (modulated)
+  always @(posedge clk) begin
+    pixel_ff   <= SINE_MID_FF + SINE_AMPLITUDE * $sin(2.0 * PI * sine_cycle / SINE_PERIOD);
+    sine_cycle <= sine_cycle + 1;
+  end
+
+  modulator_model stimulus (
+    .clk      (clk),
+    .rst      (rst),
+    .pixel_ff (pixel_ff),
+    .bs       (modulated)
   );
 
   assign bs = forced ? level : modulated;
