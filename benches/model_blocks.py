@@ -31,14 +31,18 @@ FRONT_END_CYCLES = 12
 FRONT_END_READS = 2
 
 # INTEGRATORS
-# Both patterns are balanced over eight cycles and chosen so that the ideal
-# loop's states stay within 0.14 V differential and never drift, whatever the
-# coefficients. The input steps in p1 and the bit in p2, so each is steady
+# Both patterns are balanced over eight cycles and keep the ideal loop's
+# states within 0.14 V differential. Integrator 1 cannot drift whatever its
+# coefficients, and integrator 2 drifts only as far as integrator 1's mean
+# moves from zero. The input steps in p1 and the bit in p2, so each is steady
 # while it is used.
 BIT_PATTERN = (1, -1, 1, -1, -1, 1, -1, 1)
 INPUT_PATTERN = (1, -1, -1, -1, -1, 1, 1, 1)
 INPUT_STEP = 0.1  # V differential
-INTEGRATOR_RESET_CYCLES = 3
+# At ss_cold the integrators' output common mode is still rising from its
+# cold start after three cycles, which left integrator 1 70 mV off zero at
+# release and walked integrator 2 out to 0.6 V, so the reset is held longer.
+INTEGRATOR_RESET_CYCLES = 8
 INTEGRATOR_CYCLES = INTEGRATOR_RESET_CYCLES + 3 * len(BIT_PATTERN)
 FIT_SKIP = 2  # cycles after the reset left out of the fit
 

@@ -80,15 +80,15 @@ module modulator_model (
       bs      <= 1'b0;
     end else begin
       // p1: charge transfer with the bit decided in the last p2. The pole is
-      // the OTA's finite gain, each coefficient the capacitor ratio as
-      // settled at the end of p2, and the offset the switches' charge.
+      // the leak of the OTA's finite gain, each coefficient a capacitor ratio
+      // as settled at the end of p2, and the offset a fixed charge a cycle.
       v1_next = int1_pole * v1 + int1_input * sampled1 + int1_dac * y
                 + int1_offset + chop * int1_chop;
       v2_next = int2_pole * v2 + int2_input * (v1 + gaussian(int2_noise)) + int2_dac * y
                 + int2_offset;
 
-      // Integrator 2 is still settling when p1 ends, so the comparator sees
-      // only part of its step.
+      // The comparator decides as p2 starts, so it sees integrator 2 as far
+      // as it has settled at the end of p1.
       w2 = v2 + int2_settled * (v2_next - v2);
       v1 = v1_next;
       v2 = v2_next;

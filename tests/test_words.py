@@ -103,6 +103,14 @@ def test_inl_of_a_known_bow():
     assert words.inl_pct(pixels, levels) == pytest.approx(expected, rel=1e-3)
 
 
+def test_inl_of_pixels_in_farads():
+    pixels = np.linspace(133.3e-15, 200e-15, 201)
+    share = (pixels - pixels[0]) / (pixels[-1] - pixels[0])
+    levels = 7e5 + 6.6e5 * share + 660 * (share - 0.5) ** 2
+    assert words.inl_pct(pixels, levels) == pytest.approx(words.inl_pct(share, levels), rel=1e-9)
+    assert words.inl_pct(pixels, levels) > 0.01
+
+
 def test_inl_doubles_with_the_bow():
     pixels = np.linspace(0, 1, 11)
     single = words.inl_pct(pixels, 1000 * pixels + 4 * (pixels - 0.5) ** 2)

@@ -67,7 +67,12 @@ def static_levels(words, points, hold_words, skip_words):
 
 def inl_pct(pixels, levels):
     """INL against the best-fit line, in % of the fitted span over the pixels."""
-    return fit.best_fit_inl_pct(_record(pixels, "pixels"), _record(levels, "levels"))
+    pixels = _record(pixels, "pixels")
+    if pixels[-1] == pixels[0]:
+        raise ValueError("the end pixels are equal")
+    # Pixels in farads are too small beside the fit's constant column for a
+    # least-squares solve, so they are taken as shares of their span.
+    return fit.best_fit_inl_pct((pixels - pixels[0]) / (pixels[-1] - pixels[0]), _record(levels, "levels"))
 
 
 def code_error_lsb(pixels, levels, bits=10):

@@ -19,7 +19,7 @@ The front end and modulator are designed after *A 10 Bit Interface Circuit for a
 
 ## Results
 
-Every analog figure below is from the schematic (transistors with junction areas and estimated wire loads). Nothing here is extracted or from the model yet. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and is reported as one.
+Every analog figure below is from the schematic (transistors with junction areas and estimated wire loads), except the SNDR, which is from the modulator model with parameters from block runs on the schematic at the same corner (`doc/model.rst`). Nothing here is extracted. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and is reported as one.
 
 The figures are from the CI runs of commits 728856e and a53e939, both `.ci/run` on a clean clone, which gave the same figures and ended in SIGNOFF OPEN with every row met except the ones in `signoff/pending`. The run of a53e939 also judged the decimator's rows and both planted faults. The CI runs of commits d76e499 and 89ec539 gave the same figures again and took 56.3 and 49.6 minutes (see Run times).
 
@@ -43,9 +43,12 @@ The figures are from the CI runs of commits 728856e and a53e939, both `.ci/run` 
 | decimator_reset, unknown outputs | 0 | 0 | | | met (RTL) |
 | decimator setup and hold slack, slow and fast with 5% derate | 0 ns | 1545.6 ns, 0.199 ns | | | met (routed) |
 | decimator routing and antenna violations | 0 | 0 | | | met |
-| model_agreement, sndr | | | | | model not built, pending |
+| sndr, model, -6 dBFS sine in 2 kHz | 56 dB | 63.74 dB | 64.58 dB | 61.12 dB | met, stretch of 62 dB missed at ff_hot (scratch runs, see below) |
+| model_agreement, model part only | 0.5% FS | TT_AGREE% | SS_AGREE% | FF_AGREE% | whole read not run yet, pending |
 
 The read's deviation from the expected density is judged at tt alone. At ss_cold and ff_hot it reads 43.1% and 51.4%, because the MIM reference moves with the corner while the pixel does not, and that offset and gain are trimmed at system level. In the run of a53e939 the planted fault `c2_phases_swapped` was caught by fe_inl (52.0% at tt) and `decimator_width` by the decimator's bench (2 mismatching words).
+
+The model's figures are from scratch runs of `signoff sim signoff/column.toml model_sndr` on the code of commit 715b8d2, one corner at a time. The front end's gain and zero point that the model takes match the fe_transfer figures above (zero points of 164.0, 191.5 and 139.2 fF).
 
 Front-end figures from `fe_transfer` in the same run:
 
@@ -101,6 +104,7 @@ The project needs ngspice 45, xschem, Icarus Verilog, OpenROAD with Yosys, KLayo
 | `make test` | unit tests of the measurement code in `python/holvex` |
 | `make scaling` | the difference-equation run that sets the loop scaling and the expected densities |
 | `make blocks` | block benches outside CI, recorded in `doc/block_benches.rst` |
+| `make model-static`, `make model-linearity` | the modulator model from each corner's block runs: its densities at the read's five gaps, and its full linearity, recorded in `doc/model.rst` |
 | `make decimator`, `make decimator-flow` | the decimator's lint and RTL benches, and its routed flow |
 | `make layout-switch`, `make layout-ota`, `make layout-mim` | draws `switch_boot`, the OTA and the MIM arrays alone, with Magic and KLayout DRC and netgen LVS |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/block_benches.rst` |
@@ -112,11 +116,12 @@ The project needs ngspice 45, xschem, Icarus Verilog, OpenROAD with Yosys, KLayo
 xschem/          leaf schematics and symbols: ota, switch_boot, frontend, integrator1, integrator2, comparator, clockgen, bias
 spice/column.spice   the column subcircuit, with its logic in sky130_fd_sc_hd cells
 benches/         ngspice decks and command benches, one a bench; blocks.toml for the block benches and crossings
-python/holvex/   measurements: windowed density, fits, loop gain, noise, the difference equation
+python/holvex/   measurements: windowed density, fits, loop gain, noise, SNDR and code error, the difference equation, the model's fits and runner
 tests/           unit tests; tests/cases/ holds the inputs that the tests write themselves, tests/faults/ the planted faults
 signoff/         column.toml, the locked column.limits.toml and the pending list
+model/           the real-number model of the front end and modulator, and its testbench
 rtl/             the sinc-cubed decimator
-verif/           the decimator's self-checking bench and reset test, with their Icarus scripts
+verif/           the decimator's self-checking bench, driven by the model, and its reset test, with their Icarus scripts
 flow/            the decimator's OpenROAD flow script, configuration and constraints
 layout/          Magic scripts of the drawn parts of the front end, with their standalone checks
 doc/             design review table, block bench results, noise method, design failure notes
@@ -144,5 +149,7 @@ doc/             design review table, block bench results, noise method, design 
 - The noise estimate misses its limit at ss_cold (see the table). Four recorded attempts and their analysis are in `doc/failures/noise.rst`.
 - CI takes about an hour, over the 45 minutes aimed at (see Run times).
 - The front end is drawn only in parts. `switch_boot` (`make layout-switch`, `doc/layout_switch_boot.rst`), the OTA with its four switches (`make layout-ota`, `doc/layout_ota.rst`) and the MIM array with its output load (`make layout-mim`, `doc/layout_mim_array.rst`) pass Magic DRC, KLayout DRC and netgen LVS alone. The flat front-end cell is not drawn, so no figure is extracted yet. The OTA's input pair has no dummies yet, because a dummy device is one more device than the schematic holds in LVS, and its mirrors are not interdigitated. Extracting the MIM array alone put about 38 fF of wiring on node A (pix) and 66 fF on node B (sumb), where the schematic estimates 5 fF each, so noise and cm_imbalance_noise must be rerun on the drawn front end.
-- The modulator model and its planted fault, and the planted layout fault, are not built. The decimator's bench is driven by an ideal second-order loop of its own until the model lands.
+- The planted layout fault is not built.
+- The model's rows are not yet judged in a CI run. `sndr` and the planted fault `int2_dac_polarity` come from `signoff sim` runs of `model_sndr` (the fault on a patched copy, at tt only), and `model_agreement` from the model's densities of `make model-linearity` against the transistor densities of the CI run of 89ec539, not from a whole `column_read` (`doc/model.rst`).
+- The model's block runs take about 5 minutes of CPU per corner in `model_sndr` and about 4 in `column_read`, most of it the integrators' transient.
 - The ota and frontend schematics are still drawn with labels; they are to be redrawn with wires when the front end is drawn.
