@@ -39,11 +39,12 @@ FRONT_END_READS = 2
 BIT_PATTERN = (1, -1, 1, -1, -1, 1, -1, 1)
 INPUT_PATTERN = (1, -1, -1, -1, -1, 1, 1, 1)
 INPUT_STEP = 0.1  # V differential
-# At ss_cold the integrators' output common mode is still rising from its
-# cold start after three cycles, which left integrator 1 70 mV off zero at
-# release and walked integrator 2 out to 0.6 V, so the reset is held longer.
-INTEGRATOR_RESET_CYCLES = 8
-INTEGRATOR_CYCLES = INTEGRATOR_RESET_CYCLES + 3 * len(BIT_PATTERN)
+# At ss_cold both integrators' outputs part during the reset (70 mV on
+# integrator 1 after three cycles, 130 mV after eight), and integrator 1's
+# offset from zero walks integrator 2 away by about 0.2 V a pattern. A short
+# reset and two patterns keep integrator 2 within 0.45 V there.
+INTEGRATOR_RESET_CYCLES = 3
+INTEGRATOR_CYCLES = INTEGRATOR_RESET_CYCLES + 2 * len(BIT_PATTERN)
 FIT_SKIP = 2  # cycles after the reset left out of the fit
 
 # The column read's timing, for the model's densities at its five gaps.
