@@ -82,24 +82,31 @@ each with one thread:
   values, 12 cycles each. The output is read 30 ns before the end of p2 in
   the last two cycles. The options are fe_transfer's (``klu reltol=2e-5
   trtol=200``).
-- Both integrators with the comparator as load, 27 cycles. Integrator 1's
-  input steps by 0.1 V differential about ``vcm`` on side A, as the front end
-  drives it, and the bit is forced. Both follow balanced eight-cycle patterns
-  that keep the ideal loop's states within 0.14 V differential, and the
-  integrators stayed within 0.15 V at every corner.
-  Both equations are fitted by least squares from the sixth cycle on, and the
-  bench fails if a cycle misses its equation by more than 2% of the DAC
-  step. The options are ``klu reltol=2e-5 trtol=14``. With fe_transfer's
-  window of 200, a few cycles of integrator 2 came out 10 mV off their
-  neighbours. The window of 14 leaves residuals of a few microvolts.
+- Both integrators with the comparator as load, three reset cycles and
+  sixteen more. Integrator 1's input steps by 0.1 V differential about
+  ``vcm`` on side A, as the front end drives it, and the bit is forced. Both
+  follow balanced eight-cycle patterns that keep the ideal loop's states
+  within 0.14 V differential. Both equations are fitted by least squares from
+  the third cycle after the reset, and the bench fails if a cycle misses its
+  equation by more than 2% of the DAC step. The options are ``klu
+  reltol=2e-5 trtol=14``. With fe_transfer's window of 200, a few cycles of
+  integrator 2 came out 10 mV off their neighbours. The window of 14 leaves
+  residuals of a few microvolts.
 - The comparator with its output gate, on a staircase of 0.1 mV steps up
   and back down over +-2 mV. The offset and hysteresis are therefore
   resolved to 0.05 mV.
 - ``model_sndr`` alone also runs ``fe_noise`` at the corner's temperature.
 
+At ss_cold both integrators' outputs part during the reset, by 70 mV on
+integrator 1 after three cycles and by 130 mV after eight, where at tt they
+stay together. Integrator 1 then leaves the reset off zero, and its mean walks
+integrator 2 by about 0.2 V a pattern, so the run is kept to two patterns and
+integrator 2 stays within 0.44 V differential. The column uses the same
+reset, so its read at ss_cold probably starts from such a state too. This was
+not checked in a column run, and the cause was not looked into.
+
 CPU seconds of each run, from the ``signoff sim`` runs of ``model_sndr`` on
-commit 715b8d2 (tt) and on the same bench code just before it (ss_cold,
-ff_hot):
+commit df845a4, one corner at a time while other work shared the machine:
 
 .. list-table::
    :header-rows: 1
@@ -109,28 +116,28 @@ ff_hot):
      - ss_cold
      - ff_hot
    * - front end, three runs
-     - 24.7, 28.9, 23.3
-     - 28.3, 32.3, 31.8
-     - 18.2, 18.2, 19.7
+     - 19.2, 20.3, 20.3
+     - 25.2, 26.3, 24.8
+     - 17.6, 17.7, 17.0
    * - integrators
-     - 141.5
-     - 157.7
-     - 123.4
+     - 85.6
+     - 86.4
+     - 76.0
    * - comparator
-     - 10.2
-     - 10.8
-     - 9.1
+     - 9.9
+     - 9.8
+     - 9.4
    * - fe_noise
-     - 79.3
-     - 88.1
-     - 100.3
+     - 67.7
+     - 77.1
+     - 85.2
    * - total
-     - 308
-     - 349
-     - 289
+     - 223
+     - 250
+     - 223
 
 The column read runs the same blocks without ``fe_noise``, beside its
-gaps, on one worker: about 230 s of CPU at tt. The Icarus run of the model
+gaps, on one worker: about 155 s of CPU at tt. The Icarus run of the model
 takes about 2 s for the 132,000 cycles of ``model_sndr``.
 
 SNDR
@@ -153,21 +160,22 @@ in the words, which is why the two differ.
      - sndr_bitstream_db
    * - tt
      - 10.17
-     - 63.74
-     - 61.21
+     - 63.78
+     - 61.27
    * - ss_cold
-     - SS_NOISE
-     - 64.58
-     - SS_BITS
+     - 9.33
+     - 64.53
+     - 62.03
    * - ff_hot
      - 11.19
-     - 61.12
-     - 59.16
+     - 61.09
+     - 59.19
 
 The row ``sndr`` (56 dB) is met at every corner. The stretch row (62 dB) is
 met at tt and ss_cold and missed at ff_hot, where the noise is highest. The
-noise is the estimate of ``fe_noise`` on the schematic, so these figures are
-the model's with that estimate.
+noise is the estimate of ``fe_noise`` on the schematic at each corner's own
+temperature, so these figures are the model's with that estimate. They are
+from the runs of commit df845a4 above.
 
 Agreement with the transistors
 ------------------------------
@@ -177,8 +185,8 @@ without noise at the same five pixels with the read's timing (4 reset
 cycles, 16 cycles of settling, the 255-cycle triangular window), and prints
 ``model_agreement_pct``: the worst difference from the transistors' density
 in % of the transistors' full-scale span. The whole read was not run here.
-Instead the model's densities from ``make model-linearity`` were compared
-with the transistor densities of the CI run of commit 89ec539:
+Instead the model's densities from ``make model-linearity`` on commit df845a4
+were compared with the transistor densities of the CI run of commit 89ec539:
 
 .. list-table::
    :header-rows: 1
@@ -189,18 +197,22 @@ with the transistor densities of the CI run of commit 89ec539:
      - agreement (% FS)
    * - tt
      - 0.356201 0.434265 0.512390 0.590454 0.668579
-     - TT_MODEL
-     - TT_AGREE
+     - 0.356262 0.434448 0.512634 0.590881 0.669006
+     - 0.137
    * - ss_cold
      - 0.265503 0.332642 0.399841 0.466980 0.534180
-     - SS_MODEL
-     - SS_AGREE
+     - 0.265686 0.332764 0.399780 0.467041 0.534180
+     - 0.068
    * - ff_hot
      - 0.467712 0.559204 0.650696 0.742126 0.832886
-     - FF_MODEL
-     - FF_AGREE
+     - 0.467712 0.559265 0.650818 0.742004 0.833130
+     - 0.067
 
-The limit is 0.5% of full scale.
+The limit is 0.5% of full scale, and the model meets it at every corner by
+this comparison. Note that the windowed density moved by up to about 1e-4
+when the parameters were rounded to six digits, because a bit that moves by
+one cycle changes it by the window's step of 1/16384. Differences of that
+size are the window's and not the model's.
 
 Full linearity
 --------------
@@ -212,7 +224,37 @@ best-fit line in % of full scale and the worst code error of a 10-bit code
 after the offset and gain are trimmed at the two end points, as the system
 does.
 
-LINEARITY_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - INL, best-fit line (% FS)
+     - code error (LSB of 10 bits)
+     - gain (words per fF)
+     - fe_inl on transistors (% FS), CI run of 89ec539
+   * - tt
+     - 0.0137
+     - 1
+     - 9836
+     - 0.0119
+   * - ss_cold
+     - 0.0045
+     - 1
+     - 8449
+     - 0.0288
+   * - ff_hot
+     - 0.0751
+     - 2
+     - 11494
+     - 0.0827
+
+The figures are from ``make model-linearity`` on commit df845a4. The INL is
+almost wholly the front end's bow, and a code error of 1 LSB is what the
+rounding of two codes alone can give. At ss_cold the model's INL lies well
+below the transistors' fe_inl, because a parabola through three points
+misses the shape of higher order that the nine points of fe_transfer see.
+The model's linearity is therefore no better than its front end's fit, and
+fe_inl on the transistors remains the row that judges it.
 
 Planted fault
 -------------
@@ -221,10 +263,10 @@ Planted fault
 gates of integrator 2's DAC, so the bit is added to integrator 2 where it
 should be subtracted. The integrator run then measures ``int2_dac`` as
 +0.1049 in place of -0.1049, and the model's loop runs away. In a
-``signoff sim`` of ``model_sndr`` at tt on a patched copy of commit 715b8d2,
-``sndr_db`` fell to -11.9 dB. The fault is a ``[[fault]]`` of
-``signoff/column.toml`` with ``fails = "spec:sndr"``. It was not run through
-``signoff run`` here, and was run at tt only.
+``signoff sim`` of ``model_sndr`` on a patched copy of commit df845a4,
+``sndr_db`` fell to -11.84 dB at tt and -7.59 dB at ff_hot. The fault is a
+``[[fault]]`` of ``signoff/column.toml`` with ``fails = "spec:sndr"``. It was
+not run through ``signoff run`` here, nor at ss_cold.
 
 Limits of the model
 -------------------

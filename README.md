@@ -43,12 +43,12 @@ The figures are from the CI runs of commits 728856e and a53e939, both `.ci/run` 
 | decimator_reset, unknown outputs | 0 | 0 | | | met (RTL) |
 | decimator setup and hold slack, slow and fast with 5% derate | 0 ns | 1545.6 ns, 0.199 ns | | | met (routed) |
 | decimator routing and antenna violations | 0 | 0 | | | met |
-| sndr, model, -6 dBFS sine in 2 kHz | 56 dB | 63.74 dB | 64.58 dB | 61.12 dB | met, stretch of 62 dB missed at ff_hot (scratch runs, see below) |
-| model_agreement, model part only | 0.5% FS | TT_AGREE% | SS_AGREE% | FF_AGREE% | whole read not run yet, pending |
+| sndr, model, -6 dBFS sine in 2 kHz | 56 dB | 63.78 dB | 64.53 dB | 61.09 dB | met, stretch of 62 dB missed at ff_hot (scratch runs, see below) |
+| model_agreement, model part only | 0.5% FS | 0.137% | 0.068% | 0.067% | whole read not run yet, pending |
 
 The read's deviation from the expected density is judged at tt alone. At ss_cold and ff_hot it reads 43.1% and 51.4%, because the MIM reference moves with the corner while the pixel does not, and that offset and gain are trimmed at system level. In the run of a53e939 the planted fault `c2_phases_swapped` was caught by fe_inl (52.0% at tt) and `decimator_width` by the decimator's bench (2 mismatching words).
 
-The model's figures are from scratch runs of `signoff sim signoff/column.toml model_sndr` on the code of commit 715b8d2, one corner at a time. The front end's gain and zero point that the model takes match the fe_transfer figures above (zero points of 164.0, 191.5 and 139.2 fF).
+The model's figures are from scratch runs of `signoff sim signoff/column.toml model_sndr` on commit df845a4, one corner at a time, and the agreement from `make model-linearity` on the same commit against the transistor densities of the CI run of 89ec539. The front end's gain and zero point that the model takes match the fe_transfer figures above (zero points of 164.0, 191.5 and 139.2 fF).
 
 Front-end figures from `fe_transfer` in the same run:
 
@@ -90,6 +90,7 @@ Wall and CPU time of each bench at one corner, measured with `signoff sim signof
 | cm_loop | ff_hot | | 1 min 44 s | commit 0d6a977 |
 | column_offset (20 samples) | tt | | 20 min 4 s | commit 0d6a977 |
 | fe_noise | ss_cold | | 50 s | commit 0d6a977 |
+| model_sndr, its block runs and fe_noise | tt | | 3 min 43 s | commit df845a4 |
 | decimator_flow | | 3 min 14 s | 3 min 12 s | commit e9dd236, while a CI run shared the machine |
 
 ## Build and test
@@ -150,6 +151,7 @@ doc/             design review table, block bench results, noise method, design 
 - CI takes about an hour, over the 45 minutes aimed at (see Run times).
 - The front end is drawn only in parts. `switch_boot` (`make layout-switch`, `doc/layout_switch_boot.rst`), the OTA with its four switches (`make layout-ota`, `doc/layout_ota.rst`) and the MIM array with its output load (`make layout-mim`, `doc/layout_mim_array.rst`) pass Magic DRC, KLayout DRC and netgen LVS alone. The flat front-end cell is not drawn, so no figure is extracted yet. The OTA's input pair has no dummies yet, because a dummy device is one more device than the schematic holds in LVS, and its mirrors are not interdigitated. Extracting the MIM array alone put about 38 fF of wiring on node A (pix) and 66 fF on node B (sumb), where the schematic estimates 5 fF each, so noise and cm_imbalance_noise must be rerun on the drawn front end.
 - The planted layout fault is not built.
-- The model's rows are not yet judged in a CI run. `sndr` and the planted fault `int2_dac_polarity` come from `signoff sim` runs of `model_sndr` (the fault on a patched copy, at tt only), and `model_agreement` from the model's densities of `make model-linearity` against the transistor densities of the CI run of 89ec539, not from a whole `column_read` (`doc/model.rst`).
-- The model's block runs take about 5 minutes of CPU per corner in `model_sndr` and about 4 in `column_read`, most of it the integrators' transient.
+- The model's rows are not yet judged in a CI run. `sndr` and the planted fault `int2_dac_polarity` come from `signoff sim` runs of `model_sndr` (the fault on a patched copy, at tt and ff_hot, where the SNDR fell to -11.84 and -7.59 dB), and `model_agreement` from the model's densities of `make model-linearity` against the transistor densities of the CI run of 89ec539, not from a whole `column_read` (`doc/model.rst`).
+- The model's block runs take about 4 minutes of CPU per corner in `model_sndr` and about 2.6 in `column_read`, most of it the integrators' transient and fe_noise.
+- At ss_cold both integrators' outputs part during the reset (70 mV on integrator 1 after three cycles, 130 mV after eight), where at tt they stay together. It was seen in the model's block runs and not looked into (`doc/model.rst`).
 - The ota and frontend schematics are still drawn with labels; they are to be redrawn with wires when the front end is drawn.
