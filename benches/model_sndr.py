@@ -1,5 +1,6 @@
 """SNDR of the modulator model for a -6 dBFS capacitance sine, with the corner's measured noise."""
 
+import dataclasses
 import os
 import resource
 import subprocess
@@ -60,13 +61,14 @@ def main():
         parameters, report, seconds = model_blocks.extract(run_dir, env)
     except (RuntimeError, ValueError) as error:
         sys.exit(f"model_sndr: {error}")
-    parameters = parameters.__class__(**{
-        **parameters.__dict__,
-        "fe_noise": front_end_af * 1e-3 * per_sample * abs(parameters.fe_gain),
-        "int1_noise": figures["int1_input_uv"] * 1e-6,
-        "int2_noise": noise.integrator_ktc_voltage_rms(design.CS2_UNITS * unit, design.CD2_UNITS * unit, temp),
-    })
-    for name, value in parameters.__dict__.items():
+    # The front end's in-band noise, less integrator 1's kT/C, as a white
+    # sample at its output; integrator 2's kT/C from its capacitors.
+    parameters = dataclasses.replace(
+        parameters,
+        fe_noise=front_end_af * 1e-3 * per_sample * abs(parameters.fe_gain),
+        int1_noise=figures["int1_input_uv"] * 1e-6,
+        int2_noise=noise.integrator_ktc_voltage_rms(design.CS2_UNITS * unit, design.CD2_UNITS * unit, temp))
+    for name, value in dataclasses.asdict(parameters).items():
         print(f"{name} = {value:.6g}")
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
