@@ -281,3 +281,7 @@ Limits of the model
 - Noise is white from sample to sample. Flicker noise left after offset
   storage and chopping is inside the ``.noise`` estimate only as far as
   ``fe_noise`` counts it.
+- The model is run in Icarus. Verilator (``--lint-only --timing``) reads it
+  with no error, warning only of the model's blocking assignments in its
+  clocked block and of one nonblocking assignment in the testbench's
+  initial block, but the model was not run in Verilator.

@@ -147,6 +147,12 @@ def test_systemverilog_model_matches_the_difference_equation(u, tmp_path):
     assert density == pytest.approx((1 + u) / 2, abs=0.003)
 
 
+def test_model_runs_from_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (density,) = model.static_densities(ideal_parameters(0.1), [100e-15], 4, 20, "relative")
+    assert density == pytest.approx(0.55, abs=0.003)
+
+
 def test_parameters_refuse_a_missing_value():
     with pytest.raises(ValueError):
         model.Parameters(**{**ideal_parameters(0.1).__dict__, "int1_dac": float("nan")}).plusargs()

@@ -166,7 +166,7 @@ def comparator_thresholds(levels, decisions):
 # RUNNING THE MODEL
 
 def compile_model(folder):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / "model.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program), "-s", "model_bench",
@@ -193,8 +193,10 @@ def run(program, folder, parameters, cycles, reset_cycles, stimulus, seed=1):
     stimulus is ("static", [pixel in F, ...], hold_cycles) or
     ("sine", mid in F, amplitude in F, cycles per period).
     """
-    folder = Path(folder)
+    # vvp runs in the folder, so every path it is given is absolute.
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    program = Path(program).resolve()
     arguments = parameters.plusargs(seed) + [f"+cycles={int(cycles)}", f"+reset_cycles={int(reset_cycles)}",
                                              f"+bits={folder / 'bits.txt'}", f"+words={folder / 'words.txt'}"]
     if stimulus[0] == "static":
