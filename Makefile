@@ -6,7 +6,7 @@ CELLS := bias switch_boot ota comparator clockgen frontend integrator1 integrato
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist test signoff check scaling blocks crossings offset-shortcut model-static model-linearity decimator decimator-flow layout-switch layout-ota layout-mim clean
+.PHONY: all netlist deps read test signoff check figures scaling blocks crossings offset-shortcut model-static model-linearity decimator decimator-flow layout-switch layout-ota layout-mim clean
 
 all: netlist
 
@@ -23,20 +23,49 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  build/xschem/raw/$*.spice > $@
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
-test: netlist
+# Python packages that the benches and tests import, where missing.
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+# The column's main job: a read of the five pixel gaps at tt, which prints
+# the windowed densities against the expected ones.
+read: deps netlist
+	signoff sim signoff/column.toml column_read --corner tt --out build/signoff/read
+
+test: deps netlist
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-# Every configuration, whole; the pending list is printed first. Six jobs:
-# the column read's three corners share their gap slots, and three other
-# benches run beside them.
+# Every configuration, whole, all at once; the pending list is printed first.
+# The column runs six jobs (its read's three corners share their gap slots,
+# and three other benches run beside them); a drawn block's configuration
+# runs two, on the cores that the column's read leaves at its end.
 signoff: netlist
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@jobs=""; \
+	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run -j 6 $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  case $$name in column) parallel=6 ;; *) parallel=2 ;; esac; \
+	  signoff run -j $$parallel $$config >build/logs/signoff.$$name.log 2>&1 & \
+	  jobs="$$jobs $$!:$$name"; \
+	done; \
+	status=0; \
+	for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; \
+	  cat build/logs/signoff.$${job#*:}.log; \
+	done; \
+	exit $$status
 
 check: test signoff
+
+# The datasheet's plots from the run folders of the last `make signoff`
+# (or a CI run's copy: make figures RUN=path/build/signoff/column).
+RUN ?= build/signoff/column
+
+figures:
+	PYTHONPATH=python $(PYTHON) -m holvex.figures $(RUN) --out doc
 
 scaling:
 	PYTHONPATH=python $(PYTHON) -m holvex.scaling

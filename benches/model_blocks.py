@@ -47,9 +47,10 @@ INTEGRATOR_RESET_CYCLES = 3
 INTEGRATOR_CYCLES = INTEGRATOR_RESET_CYCLES + 2 * len(BIT_PATTERN)
 FIT_SKIP = 2  # cycles after the reset left out of the fit
 
-# The column read's timing, for the model's densities at its five gaps.
+# The column read's timing, for the model's densities at its five gaps
+# outside the read; the read passes its own.
 READ_RESET_CYCLES = 4
-READ_SETTLE_CYCLES = 16
+READ_SETTLE_CYCLES = 8
 
 # COMPARATOR
 # A staircase of 0.1 mV steps up and back down over +-2 mV, one decision a step.

@@ -181,12 +181,13 @@ Agreement with the transistors
 ------------------------------
 
 ``column_read`` runs the model's block runs beside its gaps, then the model
-without noise at the same five pixels with the read's timing (4 reset
-cycles, 16 cycles of settling, the 255-cycle triangular window), and prints
+without noise at the same five pixels with the read's own timing (reset
+and settling cycles, the 255-cycle triangular window), and prints
 ``model_agreement_pct``: the worst difference from the transistors' density
 in % of the transistors' full-scale span. The whole read was not run here.
 Instead the model's densities from ``make model-linearity`` on commit df845a4
-were compared with the transistor densities of the CI run of commit 89ec539:
+were compared with the transistor densities of the CI run of commit 89ec539,
+both with the 16 settling cycles that the read then had:
 
 .. list-table::
    :header-rows: 1

@@ -58,7 +58,7 @@ Front-end figures from `fe_transfer` in the same run:
 | p2 output common mode against vcm (mV) | 25.1 | 18.8 | 36.5 |
 | zero point (fF) | 164.0 | 191.5 | 139.2 |
 
-Block benches, from `make blocks` and scratch `signoff sim` runs at the crossings (details in `doc/block_benches.rst`). Each figure was recorded in the commit named, and the block's schematic has not changed since:
+Block benches, from `make blocks` and scratch `signoff sim` runs at the crossings (details in `doc/block_benches.rst`). Each figure was recorded in the commit named, and the block's netlist has not changed since, device for device:
 
 | bench | figure | budget | result | run |
 |---|---|---|---|---|
@@ -95,12 +95,21 @@ Wall and CPU time of each bench at one corner, measured with `signoff sim signof
 
 ## Build and test
 
-The project needs ngspice 45, xschem, Icarus Verilog, OpenROAD with Yosys, KLayout and the stock flow in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`, which is installed on the build machine. `signoff run` judges every configuration in `signoff/` against the locked limits. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+The project needs ngspice 45, xschem, Icarus Verilog, OpenROAD with Yosys, KLayout, Magic, netgen and the stock flow in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`, which is installed on the build machine. `signoff run` judges every configuration in `signoff/` against the locked limits. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+
+On a fresh machine with those tools, two commands do everything from a clean clone. Each installs numpy and pytest where they are missing and netlists the schematics first.
+
+```
+make read     # the column's main job: a read of the five pixel gaps at tt, printing each density against the expected one
+make check    # the tests: unit tests, then signoff run on every configuration (what .ci/run calls)
+```
 
 | command | does |
 |---|---|
-| `make check` | the test command: netlists every schematic, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration |
-| `.ci/run` | what CI runs: installs make, pytest and numpy where missing, then `make check` |
+| `make read` | the column read at tt, five gaps at once (10 min 49 s of wall time on an idle machine, commit 0d6a977) |
+| `make check` | the test command: netlists every schematic, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration at once |
+| `.ci/run` | what CI runs: installs make, pytest and numpy where missing, checks the tools, then `make check` |
+| `make figures` | the datasheet's plots from the last `make signoff` run (`RUN=` names another run folder) |
 | `make netlist` | netlists `xschem/*.sch` into `build/xschem/` |
 | `make test` | unit tests of the measurement code in `python/holvex` |
 | `make scaling` | the difference-equation run that sets the loop scaling and the expected densities |
@@ -154,4 +163,3 @@ doc/             design review table, block bench results, noise method, design 
 - The model's rows are not yet judged in a CI run. `sndr` and the planted fault `int2_dac_polarity` come from `signoff sim` runs of `model_sndr` (the fault on a patched copy, at tt and ff_hot, where the SNDR fell to -11.84 and -7.59 dB), and `model_agreement` from the model's densities of `make model-linearity` against the transistor densities of the CI run of 89ec539, not from a whole `column_read` (`doc/model.rst`).
 - The model's block runs take about 4 minutes of CPU per corner in `model_sndr` and about 2.6 in `column_read`, most of it the integrators' transient and fe_noise.
 - At ss_cold both integrators' outputs part during the reset (70 mV on integrator 1 after three cycles, 130 mV after eight), where at tt they stay together. It was seen in the model's block runs and not looked into (`doc/model.rst`).
-- The ota and frontend schematics are still drawn with labels; they are to be redrawn with wires when the front end is drawn.
