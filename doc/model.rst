@@ -175,7 +175,11 @@ The row ``sndr`` (56 dB) is met at every corner. The stretch row (62 dB) is
 met at tt and ss_cold and missed at ff_hot, where the noise is highest. The
 noise is the estimate of ``fe_noise`` on the schematic at each corner's own
 temperature, so these figures are the model's with that estimate. They are
-from the runs of commit df845a4 above.
+from the runs of commit df845a4 above. After the ota and frontend schematics
+were redrawn with wires (merged in commit 3dc8993), one more run at tt gave
+63.79 dB from the words and 61.34 dB from the bitstream, with the front
+end's gain moved from 4.6974 to 4.6971 mV/fF. The other corners were not
+rerun.
 
 Agreement with the transistors
 ------------------------------

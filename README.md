@@ -48,7 +48,7 @@ The figures are from the CI runs of commits 728856e and a53e939, both `.ci/run` 
 
 The read's deviation from the expected density is judged at tt alone. At ss_cold and ff_hot it reads 43.1% and 51.4%, because the MIM reference moves with the corner while the pixel does not, and that offset and gain are trimmed at system level. In the run of a53e939 the planted fault `c2_phases_swapped` was caught by fe_inl (52.0% at tt) and `decimator_width` by the decimator's bench (2 mismatching words).
 
-The model's figures are from scratch runs of `signoff sim signoff/column.toml model_sndr` on commit df845a4, one corner at a time, and the agreement from `make model-linearity` on the same commit against the transistor densities of the CI run of 89ec539. The front end's gain and zero point that the model takes match the fe_transfer figures above (zero points of 164.0, 191.5 and 139.2 fF).
+The model's figures are from scratch runs of `signoff sim signoff/column.toml model_sndr` on commit df845a4, one corner at a time (on the redrawn schematics of commit 3dc8993 tt alone was rerun, 63.79 dB), and the agreement from `make model-linearity` on the same commit against the transistor densities of the CI run of 89ec539. The front end's gain and zero point that the model takes match the fe_transfer figures above (zero points of 164.0, 191.5 and 139.2 fF).
 
 Front-end figures from `fe_transfer` in the same run:
 
