@@ -43,9 +43,12 @@ The figures are from the CI runs of commits 728856e and a53e939, both `.ci/run` 
 | decimator_reset, unknown outputs | 0 | 0 | | | met (RTL) |
 | decimator setup and hold slack, slow and fast with 5% derate | 0 ns | 1545.6 ns, 0.199 ns | | | met (routed) |
 | decimator routing and antenna violations | 0 | 0 | | | met |
-| model_agreement, sndr | | | | | model not built, pending |
+| sndr, model, -6 dBFS sine in 2 kHz | 56 dB | 63.78 dB | 64.53 dB | 61.09 dB | met, stretch of 62 dB missed at ff_hot (scratch runs, see below) |
+| model_agreement, model part only | 0.5% FS | 0.137% | 0.068% | 0.067% | whole read not run yet, pending |
 
 The read's deviation from the expected density is judged at tt alone. At ss_cold and ff_hot it reads 43.1% and 51.4%, because the MIM reference moves with the corner while the pixel does not, and that offset and gain are trimmed at system level. In the run of a53e939 the planted fault `c2_phases_swapped` was caught by fe_inl (52.0% at tt) and `decimator_width` by the decimator's bench (2 mismatching words).
+
+The model's figures are from scratch runs of `signoff sim signoff/column.toml model_sndr` on commit df845a4, one corner at a time (on the redrawn schematics of commit 3dc8993 tt alone was rerun, 63.79 dB), and the agreement from `make model-linearity` on the same commit against the transistor densities of the CI run of 89ec539. The front end's gain and zero point that the model takes match the fe_transfer figures above (zero points of 164.0, 191.5 and 139.2 fF).
 
 Front-end figures from `fe_transfer` in the same run:
 
@@ -106,6 +109,7 @@ Wall and CPU time of each bench at one corner, measured with `signoff sim signof
 | cm_loop | ff_hot | | 1 min 44 s | commit 0d6a977 |
 | column_offset (20 samples) | tt | | 20 min 4 s | commit 0d6a977 |
 | fe_noise | ss_cold | | 50 s | commit 0d6a977 |
+| model_sndr, its block runs and fe_noise | tt | | 3 min 43 s | commit df845a4 |
 | decimator_flow | | 3 min 14 s | 3 min 12 s | commit e9dd236, while a CI run shared the machine |
 
 ## Build and test
@@ -129,6 +133,7 @@ make check    # the tests: unit tests, then signoff run on every configuration (
 | `make test` | unit tests of the measurement code in `python/holvex` |
 | `make scaling` | the difference-equation run that sets the loop scaling and the expected densities |
 | `make blocks` | block benches outside CI, recorded in `doc/block_benches.rst` |
+| `make model-static`, `make model-linearity` | the modulator model from each corner's block runs: its densities at the read's five gaps, and its full linearity, recorded in `doc/model.rst` |
 | `make decimator`, `make decimator-flow` | the decimator's lint and RTL benches, and its routed flow |
 | `make layout` | draws the front end as one flat cell, with Magic and KLayout DRC and netgen LVS against its netlist without wire loads |
 | `make layout-gds` | draws the front end only, for signoff (`make signoff` runs it) |
@@ -143,11 +148,12 @@ make check    # the tests: unit tests, then signoff run on every configuration (
 xschem/          leaf schematics and symbols: ota, switch_boot, frontend, integrator1, integrator2, comparator, clockgen, bias
 spice/column.spice   the column subcircuit, with its logic in sky130_fd_sc_hd cells
 benches/         ngspice decks and command benches, one a bench; blocks.toml for the block benches and crossings
-python/holvex/   measurements: windowed density, fits, loop gain, noise, the difference equation
+python/holvex/   measurements: windowed density, fits, loop gain, noise, SNDR and code error, the difference equation, the model's fits and runner
 tests/           unit tests; tests/cases/ holds the inputs that the tests write themselves, tests/faults/ the planted faults
 signoff/         column.toml and frontend.toml, their locked limits and the pending list
+model/           the real-number model of the front end and modulator, and its testbench
 rtl/             the sinc-cubed decimator
-verif/           the decimator's self-checking bench and reset test, with their Icarus scripts
+verif/           the decimator's self-checking bench, driven by the model, and its reset test, with their Icarus scripts
 flow/            the decimator's OpenROAD flow script, configuration and constraints
 layout/          Magic scripts of the front end and its parts, their checks and the layout picture
 doc/             design review table, block bench results, noise method, design failure notes
@@ -175,4 +181,6 @@ doc/             design review table, block bench results, noise method, design 
 - The noise estimate misses its limit at ss_cold (see the table). Four recorded attempts and their analysis are in `doc/failures/noise.rst`.
 - CI takes about an hour, over the 45 minutes aimed at (see Run times).
 - The front end is drawn as one flat cell (`make layout`, `doc/layout_frontend.rst`) and signed off alone in `signoff/frontend.toml`, and every column bench now simulates its extraction. The extraction puts about 122 fF of wiring on pix and 145 fF on sumb, where the schematic estimated 5 fF each, so the noise estimate now misses at tt too and fe_inl misses at ff_hot by 0.009% (see the failure notes on noise and on front-end linearity). The whole column, the column read and the CI run time have not been run on the extracted front end yet.
-- The modulator model and its planted fault are not built. The decimator's bench is driven by an ideal second-order loop of its own until the model lands.
+- The model's rows are not yet judged in a CI run. `sndr` and the planted fault `int2_dac_polarity` come from `signoff sim` runs of `model_sndr` (the fault on a patched copy, at tt and ff_hot, where the SNDR fell to -11.84 and -7.59 dB), and `model_agreement` from the model's densities of `make model-linearity` against the transistor densities of the CI run of 89ec539, not from a whole `column_read` (`doc/model.rst`).
+- The model's block runs take about 4 minutes of CPU per corner in `model_sndr` and about 2.6 in `column_read`, most of it the integrators' transient and fe_noise.
+- At ss_cold both integrators' outputs part during the reset (70 mV on integrator 1 after three cycles, 130 mV after eight), where at tt they stay together. It was seen in the model's block runs and not looked into (`doc/model.rst`).
