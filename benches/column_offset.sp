@@ -64,6 +64,7 @@ rdummy ib3 vdd 1g
 .meas tran v1n_first find v(v1n) at={tstart + first*period - 30n}
 .meas tran v1p_last find v(v1p) at={tstart + (first + span)*period - 30n}
 .meas tran v1n_last find v(v1n) at={tstart + (first + span)*period - 30n}
-.meas tran offset_pct param='100 * ((v1p_last - v1n_last) - (v1p_first - v1n_first)) / span * ci_over_cs * c2 / vx / fullscale'
+* The limit holds the offset's magnitude, whichever its sign.
+.meas tran offset_pct param='abs(100 * ((v1p_last - v1n_last) - (v1p_first - v1n_first)) / span * ci_over_cs * c2 / vx / fullscale)'
 
 .end

@@ -213,3 +213,19 @@ densities of that CI run, windowed eight cycles earlier, moved by at most
 0.0003, and read_linearity came to 0.0147, 0.0398 and 0.167% at tt, ss_cold
 and ff_hot, where the sixteen cycles gave 0.0098, 0.0114 and 0.146%. The drawn front end's configuration runs beside the column's, on
 the cores that the read's last gaps leave.
+
+The extracted front end
+-----------------------
+
+A 40-cycle copy of gap 0 of the read at tt with the drawn front end's
+extraction in place of its schematic took 74297 Newton iterations and 141 s,
+where the schematic took 70002 and 105 s. The extraction holds 257
+transistors where the schematic front end holds 172, because each finger of
+a multi-finger device is extracted as its own device, and about a thousand
+wiring capacitors. The CI run of commit 7fdc028, with the extraction in
+every column bench, the model's block runs and the drawn front end's own
+configuration beside the column, took 71.3 minutes (spec checks 3701 s,
+planted faults 571 s). Its first three gaps started together, two of them
+at tt, and the slow-corner priority then gave the freed slots to ss_cold;
+by the elapsed times seen during the run each tt and ss_cold gap took 20
+to 30 minutes.

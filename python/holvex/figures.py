@@ -15,6 +15,10 @@ NOISE_TERMS = {"fe_ota_af": "front-end OTA", "fe_switches_af": "front-end switch
                "int1_af": "integrator 1", "int1_load_af": "integrator 1's devices\n(not in the total)",
                "bias_af": "bias", "clock_af": "clock", "bench_af": "bench", "cm_imbalance_af": "CM imbalance"}
 FULL_SCALE_FF = 1e15 * design.FULL_SCALE
+WORD_RATE_HZ = 4000
+WORD_FULL_SCALE = 2 ** 21
+SPECTRUM_WORDS = 1024  # model_sndr's record, after its first eight words
+SPECTRUM_SKIP = 8
 
 
 def figures_of(path):
@@ -51,6 +55,34 @@ def noise_terms(run, corner):
     if missing:
         sys.exit(f"figures: fe_noise at {corner} printed no {', '.join(missing)}")
     return figures
+
+
+def model_words(run, corner):
+    path = run / "spec" / "model_sndr" / corner / "model" / "words.txt"
+    if not path.is_file():
+        sys.exit(f"figures: no {path}")
+    words = np.array([int(line) for line in path.read_text().split()], dtype=float)
+    if words.size < SPECTRUM_SKIP + SPECTRUM_WORDS:
+        sys.exit(f"figures: {path} holds {words.size} words")
+    return words[SPECTRUM_SKIP:SPECTRUM_SKIP + SPECTRUM_WORDS]
+
+
+def plot_spectrum(run, out, pyplot):
+    figure, axes = pyplot.subplots(figsize=(8, 3.2), dpi=100)
+    frequencies = np.fft.rfftfreq(SPECTRUM_WORDS, 1 / WORD_RATE_HZ)
+    for corner in CORNERS:
+        words = model_words(run, corner) / WORD_FULL_SCALE
+        amplitude = np.abs(np.fft.rfft(words - words.mean())) * 2 / SPECTRUM_WORDS
+        level = 20 * np.log10(np.maximum(amplitude / amplitude.max(), 1e-12))
+        axes.plot(frequencies[1:], level[1:], color=COLOURS[corner], linewidth=0.8, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dB against the sine")
+    axes.set_ylim(-120, 5)
+    axes.set_title("model: -6 dBFS capacitance sine at 246 Hz, 1024 words at 4 kS/s, no window")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "sndr_spectrum.png")
 
 
 def plot_transfer(run, out, pyplot):
@@ -113,6 +145,7 @@ def main():
 
     plot_transfer(arguments.run, arguments.out, pyplot)
     plot_noise(arguments.run, arguments.out, pyplot)
+    plot_spectrum(arguments.run, arguments.out, pyplot)
     return 0
 
 

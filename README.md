@@ -2,6 +2,8 @@
 
 Holvex is the column readout of a photo-mechanical terahertz imager on SKY130. Each column reads a single-ended MEMS pixel capacitor (133 fF at a 3 um gap, 200 fF at 2 um) against an on-chip MIM reference and turns the difference into a 512 kHz bitstream. A switched-capacitor front end subtracts the pixel from the reference and stores its own offset, a second-order switched-capacitor delta-sigma modulator follows, and a sinc-cubed decimator by 128 gives a 4 kS/s word. The first integrator's OTA is chopped at half the clock rate, where the read's window and the decimator have a zero, so its offset does not reach the read. The column runs from one supply of 1.62 to 1.98 V over -40 to 125 C.
 
+The datasheet, with the pin table, the electrical table at each corner and the main curves, is `doc/datasheet.md`.
+
 The front end and modulator are designed after *A 10 Bit Interface Circuit for an Array of Capacitive Transducers* (Vosoughi, sections 2.3 and 4.4 to 4.5).
 
 ```
@@ -19,63 +21,45 @@ The front end and modulator are designed after *A 10 Bit Interface Circuit for a
 
 ## Results
 
-Every analog figure in the first table is from the schematic (transistors with junction areas and estimated wire loads). The drawn front end's extracted figures follow under "Drawn front end"; nothing is from the model yet. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and is reported as one.
+The figures below are from the CI run of commit 7fdc028 (`.ci/run` on a clean clone), the first with the front end drawn. It ended in SIGNOFF FAIL: `signoff/frontend.toml` passed, and `signoff/column.toml` missed four rows that the schematic had met, which now stand in `signoff/pending` (note on the extracted read, `doc/failures/extracted_read.rst`). The source column says where each figure comes from. "Extracted" means the column with the drawn front end's extraction (capacitance only) and every other block from its schematic; signoff's own table calls these rows "on the schematic", because the configuration is of kind models. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and the SNDR comes from the modulator model with parameters from block runs at the same corner (`doc/model.rst`).
 
-The figures are from the CI runs of commits 728856e and a53e939, both `.ci/run` on a clean clone, which gave the same figures and ended in SIGNOFF OPEN with every row met except the ones in `signoff/pending`. The run of a53e939 also judged the decimator's rows and both planted faults. The CI runs of commits d76e499 and 89ec539 gave the same figures again and took 56.3 and 49.6 minutes (see Run times).
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| read_typical | 3.0% FS | 15.41% | | | extracted | missed, pending |
+| read_linearity | 1.5% FS | 0.0715% | 1.577% | 1.873% | extracted | missed at ss_cold and ff_hot, pending |
+| model_agreement | 0.5% FS | 0.102% | 2.079% | 2.491% | model and extracted | missed at ss_cold and ff_hot, pending |
+| fe_phase_margin, worse phase | 55 deg | 85.57 | 83.95 | 86.05 | extracted (both configurations) | met |
+| fe_inl, best-fit line | 0.1% FS | 0.0439% | 0.0444% | 0.175% | extracted | missed at ff_hot, pending |
+| int1_phase_margin | 45 deg | 86.66 | 90.63 | 84.39 | extracted | met |
+| int2_phase_margin | 45 deg | 80.43 | 81.39 | 79.16 | extracted | met |
+| cm_phase_margin, worst of three OTAs | 45 deg | 63.80 | 64.34 | 64.91 | extracted | met |
+| zero_offset, 3 sigma of 20 samples | 5% FS | mean -11.97%, band -13.16 to -10.78% | | | extracted | missed (read as met on the signed figure), pending |
+| supply_current at 1.8 V, 27 C | 300 uA | 221.4 uA | | | extracted | met |
+| noise at 125 C, estimate | 12 aF | 12.54 aF | 13.21 aF | 12.00 aF | extracted | missed at tt and ss_cold, pending |
+| cm_imbalance_noise (own row), at 125 C | 2 aF | 0.002 aF | 0.816 aF | 0.878 aF | extracted | met |
+| int1_input_cm (own row) | 0.55 V | | 0.469 V | | extracted | met |
+| int1_tail_headroom (own row) | 0.15 V | 0.775 V | 0.422 V | 1.176 V | extracted | met |
+| switch_stress (own row) | 2.0 V | | | 1.997 V | schematic (switch alone) | met |
+| sndr, -6 dBFS sine in 2 kHz, decimated words | 56 dB | 62.83 dB | 63.73 dB | 59.50 dB | model | met; stretch of 62 dB missed at ff_hot |
+| decimator_bench, mismatching words | 0 | 0 | | | RTL, driven by the model | met |
+| decimator_reset, unknown outputs | 0 | 0 | | | RTL | met |
+| decimator setup and hold slack, slow and fast with 5% derate | 0 ns | 1545.6 ns, 0.199 ns | | | routed | met |
+| decimator routing and antenna violations | 0 | 0 | | | routed | met |
+| drc, lvs and pex of the drawn front end (`frontend.toml`) | 0 errors, match | pass, 59854 um2, 2498 fF of wiring | | | layout | met |
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| read_typical | 3.0% FS | 0.618% | | | met (judged at tt only) |
-| read_linearity | 1.5% FS | 0.0098% | 0.0114% | 0.146% | met |
-| fe_phase_margin, worse phase | 55 deg | 85.58 | 83.96 | 86.03 | met |
-| fe_inl, best-fit line | 0.1% FS | 0.0119% | 0.0288% | 0.0827% | met |
-| int1_phase_margin | 45 deg | 86.68 | 90.63 | 84.42 | met |
-| int2_phase_margin | 45 deg | 80.42 | 81.31 | 79.16 | met |
-| cm_phase_margin, worst of three OTAs | 45 deg | 63.78 | 64.19 | 64.94 | met |
-| zero_offset, 3 sigma of 20 samples | 5% FS | 0.849% | | | met |
-| supply_current at 1.8 V, 27 C | 300 uA | 220.6 uA | | | met |
-| noise at 125 C, estimate | 12 aF | 11.75 aF | 12.46 aF | 11.19 aF | missed at ss_cold, pending |
-| cm_imbalance_noise (own row), at 125 C | 2 aF | 0.005 aF | 0.818 aF | 0.875 aF | met |
-| int1_input_cm (own row) | 0.55 V | | 0.464 V | | met |
-| int1_tail_headroom (own row) | 0.15 V | 0.798 V | 0.427 V | 1.185 V | met |
-| switch_stress (own row) | 2.0 V | | | 1.997 V | met |
-| decimator_bench, mismatching words | 0 | 0 | | | met (RTL) |
-| decimator_reset, unknown outputs | 0 | 0 | | | met (RTL) |
-| decimator setup and hold slack, slow and fast with 5% derate | 0 ns | 1545.6 ns, 0.199 ns | | | met (routed) |
-| decimator routing and antenna violations | 0 | 0 | | | met |
-| sndr, model, -6 dBFS sine in 2 kHz | 56 dB | 63.78 dB | 64.53 dB | 61.09 dB | met, stretch of 62 dB missed at ff_hot (scratch runs, see below) |
-| model_agreement, model part only | 0.5% FS | 0.137% | 0.068% | 0.067% | whole read not run yet, pending |
+The read's deviation from the expected density is judged at tt alone. At ss_cold and ff_hot it reads 56.0% and 29.2%, because the MIM reference moves with the corner while the pixel does not, and that offset and gain are trimmed at system level. In the same run `int2_dac_polarity` was caught by sndr (-8.1 to -12.6 dB), `decimator_width` by the decimator's bench (2 mismatching words) and `c2b_unit_on_vss` by LVS of the drawn front end. `c2_phases_swapped`, now a slip in the layout script, drove fe_inl to 16.0 to 40.9%, but signoff credits no catch while fe_inl fails without the fault at ff_hot, so it stands in the pending list.
 
-The read's deviation from the expected density is judged at tt alone. At ss_cold and ff_hot it reads 43.1% and 51.4%, because the MIM reference moves with the corner while the pixel does not, and that offset and gain are trimmed at system level. In the run of a53e939 the planted fault `c2_phases_swapped` was caught by fe_inl (52.0% at tt) and `decimator_width` by the decimator's bench (2 mismatching words).
+On the schematic front end, in the CI run of commit 89ec539, the rows that the extraction now misses read: read_typical 0.618%, read_linearity 0.0098, 0.0114 and 0.146%, fe_inl 0.0119, 0.0288 and 0.0827%, zero_offset 0.849% and noise 11.75, 12.46 and 11.19 aF.
 
-The model's figures are from scratch runs of `signoff sim signoff/column.toml model_sndr` on commit df845a4, one corner at a time (on the redrawn schematics of commit 3dc8993 tt alone was rerun, 63.79 dB), and the agreement from `make model-linearity` on the same commit against the transistor densities of the CI run of 89ec539. The front end's gain and zero point that the model takes match the fe_transfer figures above (zero points of 164.0, 191.5 and 139.2 fF).
-
-Front-end figures from `fe_transfer` in the same run:
+Front-end figures from `fe_transfer` in the CI run of 7fdc028 (extracted):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| summing nodes' p1-to-p2 step (mV) | 11.4 | 7.1 | 17.0 |
-| p2 output common mode against vcm (mV) | 25.1 | 18.8 | 36.5 |
-| zero point (fF) | 164.0 | 191.5 | 139.2 |
+| summing nodes' p1-to-p2 step (mV) | 1.08 | -2.10 | 8.60 |
+| p2 output common mode against vcm (mV) | -0.98 | 1.28 | 8.81 |
+| zero point (fF) | 172.8 | 200.3 | 148.0 |
 
-### Drawn front end
-
-The front end is drawn as one flat cell (`doc/layout_frontend.rst`, picture in `doc/layout_frontend.png`). From this branch on, `signoff/column.toml` simulates its extraction in every bench, but the whole column has not been run on it yet. The front end's own common-mode loop reads 95.1 and 106.3 deg in cm_loop at tt, with 16.3 and 10.5 dB of loop gain at 1 kHz. The figures below are from `signoff run signoff/frontend.toml` on commit 565f5e1, which ended in SIGNOFF PASS, and from scratch runs of `signoff sim signoff/column.toml BENCH --corner C` on the same layout.
-
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| drc, lvs, pex of the drawn front end | 0 errors, match | pass | | | met |
-| fe_phase_margin (`frontend.toml`) | 55 deg | 85.57 | 83.94 | 86.05 | met |
-| fe_inl, best-fit line | 0.1% FS | 0.0335% | 0.0737% | 0.1087% | missed at ff_hot, pending |
-| noise at 125 C, estimate | 12 aF | 12.54 aF | 13.21 aF | 12.00 aF | missed at tt and ss_cold, pending |
-| cm_imbalance_noise (own row), at 125 C | 2 aF | 0.002 aF | 0.816 aF | 0.878 aF | met |
-| int1_phase_margin, int2_phase_margin | 45 deg | 86.65, 80.43 | | | met (tt only run) |
-| cm_phase_margin, worst of three OTAs | 45 deg | 63.81 | | | met (tt only run) |
-| int1_input_cm (own row) | 0.55 V | | 0.466 V | | met |
-| int1_tail_headroom (own row) | 0.15 V | 0.772 V | 0.424 V | | met (ff_hot not run) |
-| planted fault `c2b_unit_on_vss` | caught | caught by lvs | | | met |
-
-The extraction adds about 136 fF of wiring to each summing node and 354 to 374 fF to each output, against 5 fF and 10 fF estimated on the schematic (`doc/layout_frontend.rst`). The misses and the layout attempts behind them are in `doc/failures/fe_linearity.rst` and `doc/failures/noise.rst`.
+The extraction adds about 136 fF of wiring to each summing node and 354 to 374 fF to each output, against 5 fF and 10 fF estimated on the schematic (`doc/layout_frontend.rst`).
 
 Block benches, from `make blocks` and scratch `signoff sim` runs at the crossings (details in `doc/block_benches.rst`). Each figure was recorded in the commit named, and the block's netlist has not changed since, device for device:
 
@@ -97,8 +81,9 @@ Block benches, from `make blocks` and scratch `signoff sim` runs at the crossing
 | commit a53e939 | three gaps at a time at each corner | 3444 s | 266 s | 61.9 min |
 | commit d76e499 | five gaps at a time over all corners, `signoff run -j 6` | 3039 s | 332 s | 56.3 min |
 | commit 89ec539 | the same | 2729 s | 241 s | 49.6 min |
+| commit 7fdc028 | a slot for each core, slow corner first; extracted front end, model benches, `frontend.toml` beside the column | 3701 s | 571 s | 71.3 min, SIGNOFF FAIL |
 
-CI misses the 45 minutes that we aim at. One gap of the read takes about 10.5 minutes of CPU at tt and ff_hot and 18.5 at ss_cold on an idle core, so the fifteen gaps need about 200 minutes of CPU and the other benches about 100 more. Eight busy cores run each simulation about 1.3 times slower than one (a 30-cycle copy of a gap took 64 s alone and 79 to 92 s with eight copies at once), and more simulations than cores slow them further: with fifteen gaps at once each tt gap took about 21 minutes of CPU. In the run of d76e499 the ss_cold gaps, the longest, happened to take their slots last, so the read ended with four ss_cold gaps alone; in the run of 89ec539 they ran earlier. The analysis is in the note on simulation time (`doc/failures/simulation_time.rst`).
+CI misses the 45 minutes that we aim at. One gap of the read takes about 10.5 minutes of CPU at tt and ff_hot and 18.5 at ss_cold on an idle core, so the fifteen gaps need about 200 minutes of CPU and the other benches about 100 more. Eight busy cores run each simulation about 1.3 times slower than one (a 30-cycle copy of a gap took 64 s alone and 79 to 92 s with eight copies at once), and more simulations than cores slow them further: with fifteen gaps at once each tt gap took about 21 minutes of CPU. In the run of d76e499 the ss_cold gaps, the longest, happened to take their slots last, so the read ended with four ss_cold gaps alone; in the run of 89ec539 they ran earlier. The run of 7fdc028 was the first on the extracted front end, which costs about a third more CPU in each gap (a 40-cycle copy of a tt gap: 74297 Newton iterations and 141 s against 70002 and 105 s), and it added the model's block runs and `frontend.toml`; by the elapsed times seen during the run, tt and ss_cold gaps took 20 to 30 minutes each. The analysis is in the note on simulation time (`doc/failures/simulation_time.rst`).
 
 Wall and CPU time of each bench at one corner, measured with `signoff sim signoff/column.toml BENCH --corner C`, one bench at a time:
 
@@ -156,7 +141,7 @@ rtl/             the sinc-cubed decimator
 verif/           the decimator's self-checking bench, driven by the model, and its reset test, with their Icarus scripts
 flow/            the decimator's OpenROAD flow script, configuration and constraints
 layout/          Magic scripts of the front end and its parts, their checks and the layout picture
-doc/             design review table, block bench results, noise method, design failure notes
+doc/             datasheet and its plots, design review table, block bench results, noise method, model note, layout notes, design failure notes
 ```
 
 ## Pins
@@ -178,9 +163,10 @@ doc/             design review table, block bench results, noise method, design 
 
 ## Open items
 
-- The noise estimate misses its limit at ss_cold (see the table). Four recorded attempts and their analysis are in `doc/failures/noise.rst`.
-- CI takes about an hour, over the 45 minutes aimed at (see Run times).
-- The front end is drawn as one flat cell (`make layout`, `doc/layout_frontend.rst`) and signed off alone in `signoff/frontend.toml`, and every column bench now simulates its extraction. The extraction puts about 122 fF of wiring on pix and 145 fF on sumb, where the schematic estimated 5 fF each, so the noise estimate now misses at tt too and fe_inl misses at ff_hot by 0.009% (see the failure notes on noise and on front-end linearity). The whole column, the column read and the CI run time have not been run on the extracted front end yet.
-- The model's rows are not yet judged in a CI run. `sndr` and the planted fault `int2_dac_polarity` come from `signoff sim` runs of `model_sndr` (the fault on a patched copy, at tt and ff_hot, where the SNDR fell to -11.84 and -7.59 dB), and `model_agreement` from the model's densities of `make model-linearity` against the transistor densities of the CI run of 89ec539, not from a whole `column_read` (`doc/model.rst`).
-- The model's block runs take about 4 minutes of CPU per corner in `model_sndr` and about 2.6 in `column_read`, most of it the integrators' transient and fe_noise.
+- The CI run of 7fdc028, the first on the extracted front end, ended in SIGNOFF FAIL: read_typical (15.4% at tt), read_linearity and model_agreement at ss_cold and ff_hot, and zero_offset miss, where the schematic met them. The extraction moved the front end's zero point by 8.8 fF at tt, and the 200 fF point bends at the slow and fast corners (`doc/failures/extracted_read.rst`). No attempt has been made on them yet; they stand in `signoff/pending`, and the next CI run is expected to end in SIGNOFF OPEN with them listed.
+- zero_offset read as met in that run only because the bench printed a signed offset; it now prints the magnitude.
+- The noise estimate misses at tt and ss_cold on the extracted front end, and fe_inl at ff_hot. Four circuit attempts and three layout attempts are recorded in `doc/failures/noise.rst` and `doc/failures/fe_linearity.rst`; the levers left are in the circuit.
+- The planted fault `c2_phases_swapped` is listed as pending, because fe_inl fails without it at ff_hot.
+- CI took 71 minutes in its last run, over the 45 minutes aimed at (see Run times). Less work in each gap needs fewer transistors switching at each clock edge, which is a circuit change (note on simulation time).
+- The SNDR's stretch of 62 dB is missed at ff_hot (59.5 dB).
 - At ss_cold both integrators' outputs part during the reset (70 mV on integrator 1 after three cycles, 130 mV after eight), where at tt they stay together. It was seen in the model's block runs and not looked into (`doc/model.rst`).
