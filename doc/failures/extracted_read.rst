@@ -54,9 +54,14 @@ Cause, as far as it was followed
   subtraction is 13% of full scale, which is both the read's offset from the
   expected line at tt and the zero-scale offset. The extraction carries about
   136 fF of wiring on each summing node, which the held input common mode
-  should make harmless, so the shift points to coupling from a driven net
-  (the Cref drive or the pixel drive) onto node A in the array or its
-  tracks. This has not been traced yet.
+  should make harmless, so the shift points to coupling from a driven net.
+  The extracted netlist (``signoff sim`` of commit 7fdc028) holds 9.10 fF
+  of wiring between pix and crefdrv, which steps by Vx with Cref and so adds
+  to the reference: that is the 8.8 fF shift. It also holds 16.05 fF between
+  pix and c2a (16.23 fF between sumb and c2b) in parallel with C2's 295 fF,
+  which lowers the gain by about 5% (4.4% seen). The coupling onto pix has
+  to come out of the layout (the crefdrv track shielded from node A), since
+  9 fF is less than a third of a MIM unit and can't be trimmed out by units.
 - The 200 fF point at ss_cold and ff_hot. The four points from 133 to
   183 fF agree with the model within 0.03% of full scale at every corner,
   and the 200 fF point falls below it by 0.0052 in density at ss_cold and
