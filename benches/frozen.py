@@ -199,10 +199,8 @@ def run(folder, name, text):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     log = (folder / f"{name}.log").read_text(errors="replace")
-    failure = re.search(r"^\s*(Error|.*simulation\(s\) aborted|.*Timestep too small).*$", log,
-                        re.MULTILINE | re.IGNORECASE)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
+    reason = ngspice.run_failure(log, result.returncode)
+    if reason:
         raise RuntimeError(f"ngspice failed on {folder / name}.sp ({reason}), see {name}.log")
     failures = ngspice.operating_point_failures(log)
     if failures:

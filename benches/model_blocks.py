@@ -1,7 +1,6 @@
 """Block simulations that set the modulator model's parameters at one corner."""
 
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -293,10 +292,8 @@ def simulate(folder, name, deck):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     log = (folder / f"{name}.log").read_text(errors="replace")
-    failure = re.search(r"^\s*(Error|.*simulation\(s\) aborted|.*Timestep too small).*$", log,
-                        re.MULTILINE | re.IGNORECASE)
-    if process.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit code {process.returncode}"
+    reason = ngspice.run_failure(log, process.returncode)
+    if reason:
         raise RuntimeError(f"ngspice failed on {folder / name}.sp ({reason})")
     return usage.ru_utime + usage.ru_stime
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from holvex.ngspice import (cards, flatten, holdable_nodes, noise_generators, operating_point_failures, read_figures,
-                            read_raw, read_raw_point, read_wrdata, sample_bits, subcircuits)
+                            read_raw, read_raw_point, read_wrdata, run_failure, sample_bits, subcircuits)
 
 CASES = Path(__file__).parent / "cases"
 TAU = 1e-6  # R1 * C1 of the deck
@@ -342,3 +342,11 @@ def test_generators_of_subcircuit_devices(tmp_path):
 
     assert sorted(generators) == ["m.x1.m1.mn.1overf", "m.x1.m1.mn.id", "r.x1.r1_thermal"]
     assert generators["m.x1.m1.mn.id"].tolist() == pytest.approx([3e-9, 4e-9])
+
+
+def test_run_failure_names_the_log_line_or_the_exit_code():
+    assert run_failure("Note: no errors\n", 0) is None
+    assert run_failure("doAnalyses: TRAN:  Timestep too small; time = 1e-06\n", 0) == \
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-06"
+    assert run_failure("Error: no such vector v(x)\n", 1) == "Error: no such vector v(x)"
+    assert run_failure("", 139) == "exit code 139"

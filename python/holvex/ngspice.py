@@ -115,6 +115,20 @@ OPERATING_POINT_FAILURES = (
 )
 
 
+RUN_FAILURE = re.compile(r"^\s*(Error|.*simulation\(s\) aborted|.*Timestep too small).*$",
+                         re.MULTILINE | re.IGNORECASE)
+
+
+def run_failure(log, returncode):
+    """Why an ngspice run failed, from its log and exit code, or None."""
+    failure = RUN_FAILURE.search(log)
+    if failure:
+        return failure.group(0).strip()
+    if returncode != 0:
+        return f"exit code {returncode}"
+    return None
+
+
 def operating_point_failures(log):
     """Log lines that show a failed operating point.
 
