@@ -6,7 +6,7 @@ CELLS := bias switch_boot ota comparator clockgen frontend integrator1 integrato
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist deps read test signoff check figures scaling blocks crossings offset-shortcut model-static model-linearity decimator decimator-flow layout layout-gds layout-switch layout-ota layout-mim clean
+.PHONY: all netlist deps read test signoff check figures scaling blocks crossings offset-shortcut model-static model-linearity decimator decimator-flow layout layout-gds capm-shield layout-switch layout-ota layout-mim clean
 
 all: netlist
 
@@ -131,6 +131,16 @@ decimator-flow:
 # against its netlist without the estimated wire loads, which LVS refuses.
 layout: build/xschem/frontend_drawn.spice
 	layout/check_cell.sh frontend build/xschem/frontend_drawn.spice
+
+# Stand-in for the kit's MIM extraction (doc/failures/mim_top_plate.rst):
+# the front end's pin-to-pin couplings from an extraction in which capm
+# shields metal4 from metal3, and the column's offset and read rows on it at
+# tt. Outside CI.
+capm-shield: netlist build/xschem/frontend_drawn.spice layout-gds
+	layout/capm_shield.sh
+	signoff sim benches/capm_shield.toml fe_transfer --corner tt --out build/signoff/capm_shield.fe_transfer
+	signoff sim benches/capm_shield.toml column_offset --corner tt --samples 20 --out build/signoff/capm_shield.column_offset
+	signoff sim benches/capm_shield.toml column_read --corner tt --out build/signoff/capm_shield.column_read
 
 # The drawing alone, which signoff judges and a planted layout fault redraws.
 layout-gds:

@@ -60,10 +60,10 @@ Matching and shielding
   channel behind another vss track. Every track ends at its last drop.
 - In the OTA's column field and the device row's, the summing-node columns
   come first, with vss between pix and sumb. sumb takes the outer place,
-  which has no neighbour, and the pix track runs 88 um left of its last
-  drop, so the two summing nodes carry equal wiring. The 13 balance units'
-  edges would otherwise give sumb about 23 fF more than pix, which the
-  schematic's balance does not foresee.
+  which has no neighbour, and the pix track runs 5 um left of its last
+  drop, so the two summing nodes carry equal wiring (108.0 fF each). The
+  13 balance units' top plates would otherwise give sumb more than pix,
+  which the schematic's balance does not foresee.
 - The OTA's output columns stand apart, with ``vcmi`` between them.
 
 Ports
@@ -173,9 +173,11 @@ Magic reports two extraction warnings, both at the input pair's dummies.
 What the extraction adds
 ------------------------
 
-``signoff extract signoff/frontend.toml frontend`` on commit 565f5e1 gives
-2.50 pF of wiring in all. The schematic estimates 5 fF on each summing node and 10 fF
-on each output.
+``signoff extract signoff/frontend.toml frontend`` on the layout with the
+15% contact strips (commit that adds the failure note "MIM top plates in
+the kit's extraction") gives 2.30 pF of wiring in all (2.50 pF with full
+contact coverage on commit 565f5e1). The schematic estimates 5 fF on each
+summing node and 10 fF on each output.
 
 .. list-table::
    :header-rows: 1
@@ -184,32 +186,34 @@ on each output.
      - wiring (fF)
      - largest parts (fF)
    * - pix
-     - 135.7
-     - vss 67.0, c2a 16.1, sumb 13.0, crefdrv 9.1, vdd 9.0
+     - 108.0
+     - vss 57.5, sumb 12.7, vdd 9.0, c2a 6.8, crefdrv 3.9
    * - sumb
-     - 135.6
-     - vss 89.2, c2b 16.2, pix 13.0
+     - 108.0
+     - vss 71.7, pix 12.7, c2b 6.9
    * - outp
-     - 373.5
-     - vss 273.5, outn 35.5
+     - 298.2
+     - vss 206.3, outn 27.3
    * - outn
-     - 353.7
-     - vss 251.4, outp 35.5
+     - 277.9
+     - vss 183.8, outp 27.3
    * - c2a, c2b
-     - 93.3, 99.2
-     - vss 36.3 and 52.7
+     - 83.9, 89.8
+     - vss 36.3 and 52.8
    * - crefdrv, ctrimdrv
-     - 74.8, 52.0
+     - 69.6, 49.7
      - vss 29.6 and 21.6
    * - cms, rb (inside the OTA)
      - 28.4, 22.6
      - each other 8.0
 
 Most of the summing nodes' wiring is in the MIM array: its channels, spines
-and the 1.8 fF that Magic puts from each top plate's edge to its own bottom
-plate. The 13 balance units alone give sumb about 23 fF to vss that way.
-The edges of the Cref units (9.1 fF) move the front end's zero point by
-about 10 fF against the schematic's at every corner. The wiring on the
+and what Magic puts from each top plate to its own bottom plate, about
+0.77 fF a unit with the 15% contact strips (1.8 fF at full coverage). The
+Cref units' share (3.87 fF) moves the front end's zero point by about
+3.6 fF against the schematic's at every corner; most of it is an artefact
+of the kit's deck (see the failure note "MIM top plates in the kit's
+extraction"). The wiring on the
 CMFB's inner nodes cms and rb slows the front end's common-mode loop, which
 is what bends fe_inl at ff_hot (see the failure note on front-end
 linearity).

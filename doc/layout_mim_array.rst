@@ -21,7 +21,13 @@ cell:
 Each proc places its lower left corner at ``x0 y0`` (um) and returns its pins
 as ``{net x0 y0 x1 y1}`` on metal 4. Every unit is the kit's
 ``sky130_fd_pr__cap_mim_m3_1`` generator at W = L = 3.9 um, the schematic's
-unit, placed as a cell and flattened in place. Magic therefore extracts
+unit, placed as a cell and flattened in place. Its top-plate contact is a
+strip of 15% coverage at one edge of the plate (the generator's ``ccov``):
+the east edge on units whose top plate leaves upwards, the west edge on the
+others, so that the strip stays away from the via on the bottom plate. The
+kit's deck counts a unit's top-plate metal4 as coupled to its bottom plate
+through capm, and the narrow strip keeps that small (see the failure note
+"MIM top plates in the kit's extraction"). Magic therefore extracts
 exactly the devices that the schematic lists. The top plate (capm, metal 4)
 of every ratio unit is on a summing node (pix is node A, sumb is node B) and
 its bottom plate (metal 3) is on the driven net, so the bottom plate screens
@@ -224,9 +230,12 @@ each summing node to vss (cw8 and cw1).
      - 0.7 (c2b)
      - 1.0 (c2a)
 
-Magic adds about 1.8 fF from each top plate's edge to its own bottom plate on
-top of the device, the same for every unit, so the ratios keep within 1%.
-Whether the kit's model already holds that edge term was not checked. Node B
+The figures above are from the units with full contact coverage. Magic
+added about 1.8 fF from each such top plate to its own bottom plate on top
+of the device, the same for every unit, so the ratios kept within 1%. That
+term is mostly an artefact of the kit's deck (see the failure note "MIM top
+plates in the kit's extraction"); with the 15% contact strips it is about
+0.77 fF a unit (pix to crefdrv 3.87 fF, pix to c2a 6.84 fF). Node B
 carries about 28 fF more to ground than node A, 23 fF of it from the edges
 of the 13 balance units. The front end's noise and its node balance
 (cm_imbalance_noise) have not been simulated with this extraction. In the

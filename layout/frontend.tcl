@@ -18,7 +18,7 @@ namespace eval frontend {
     # track runs this far left of its last drop to even the two summing
     # nodes again, because their imbalance turns into a common-mode step and
     # into nonlinearity at ff_hot.
-    variable pix_balance 88.0
+    variable pix_balance 5
     variable device_region 21.0         ;# device row and its two channels, under the main channel
     variable column_pitch 0.9
     variable drops {}                   ;# {net x y} of every metal4 drop to the main channel

@@ -2,7 +2,16 @@ namespace eval mim {
     # KIT UNIT, measured from its capm centre
     variable size 3.9
     variable plate_half 2.15             ;# m3 bottom plate
-    variable top_half 1.755              ;# m4 over the capm contact
+    variable top_half 1.755              ;# m4 over the capm contact, up and down
+    # The kit's Magic deck keeps capm on a plane of its own above metal5, so
+    # it doesn't shield the top plate's m4 from the bottom plate's m3: every
+    # um2 of m4 over a unit extracts as 84 aF, and every um of its edge as
+    # up to 71 aF, in parallel with the unit. A contact strip at 15% coverage
+    # (0.525 um of the 3.5 um) at one edge of the plate cuts that from 1.67 to
+    # about 0.7 fF a unit (one unit extracted alone) and keeps the via3 far
+    # from the bottom plate's own m4.
+    variable coverage 15
+    variable top_edge 1.5                ;# centre of the contact strip, from the capm centre
     variable strip_offset 3.35           ;# m4 strip over the bottom-plate via3
     variable strip_half 0.24
     variable reach 3.61                  ;# m3 under that strip
@@ -15,7 +24,6 @@ namespace eval mim {
     variable track_pitch 0.8
     variable via_half 0.16
     variable stub_width 0.4
-    variable top_stub 1.0
     variable spine_clear 1.0
     variable spine_length 1.2           ;# met4.4a area for a spine of one track
 
@@ -88,20 +96,26 @@ proc mim::via {x y} {
         [expr {$x + $via_half}] [expr {$y + $via_half}]
 }
 
-proc mim::unit_cell {} {
+# A unit with its top-plate contact strip at the east edge (side e) or at
+# the west edge (side w) of the plate
+proc mim::unit_cell {side} {
     variable size
-    variable unit
-    if {[info exists unit]} {
-        return $unit
+    variable coverage
+    variable units
+    if {[info exists units($side)]} {
+        return $units($side)
     }
+    # The kit's generator keeps the contact at its west edge for a coverage
+    # with a plus sign and at its east edge for a minus sign.
+    set sign [dict get {e - w +} $side]
     set parent [cellname list self]
     set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-        w $size l $size nx 1 ny 1]
+        w $size l $size nx 1 ny 1 ccov $sign$coverage]
 
     # The generator's pushstack and popstack leave no edit cell in batch
     # mode, so the parent is loaded again.
     load $parent
-    set unit $name
+    set units($side) $name
     return $name
 }
 
@@ -157,7 +171,7 @@ proc mim::draw {x0 y0 core plan} {
     variable tap_offset
     variable tap_height
     variable stub_width
-    variable top_stub
+    variable top_edge
     variable spine_clear
     variable spine_length
     variable plate_clear
@@ -168,7 +182,6 @@ proc mim::draw {x0 y0 core plan} {
     set map [ring $core]
     set rows [llength $map]
     set columns [string length [lindex $map 0]]
-    set unit [unit_cell]
 
     # SPINES
     set spine_x [dict create]
@@ -249,6 +262,12 @@ proc mim::draw {x0 y0 core plan} {
             lassign [dict get $nets $key] top_net bottom_net
             set xc [expr {$first_centre + $column * $pitch_x}]
 
+            # A unit whose top plate leaves upwards takes its bottom plate
+            # from the kit's strip on the east, and one whose top plate
+            # leaves downwards from our own via3 on the east: the top
+            # plate's contact stays at the other edge, away from that via.
+            # (the generator moves the box, so the cell is made first)
+            set unit [unit_cell [expr {$top_channel > $row ? "e" : "w"}]]
             box values [um [expr {$xc - $plate_half}]] [um [expr {$yc - $plate_half}]] \
                 [um [expr {$xc - $plate_half}]] [um [expr {$yc - $plate_half}]]
             set instance [getcell $unit]
@@ -258,10 +277,10 @@ proc mim::draw {x0 y0 core plan} {
             select clear
 
             if {$top_channel > $row} {
-                set stubs [list $top_net $top_channel [expr {$xc + $top_stub}] \
+                set stubs [list $top_net $top_channel [expr {$xc + $top_edge}] \
                     [expr {$stub_width / 2}] [expr {$yc + $top_half - 0.3}]]
             } else {
-                set stubs [list $top_net $top_channel [expr {$xc - $top_stub}] \
+                set stubs [list $top_net $top_channel [expr {$xc - $top_edge}] \
                     [expr {$stub_width / 2}] [expr {$yc - $top_half + 0.3}]]
             }
             if {$bottom_channel == $row} {

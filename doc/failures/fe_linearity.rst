@@ -67,6 +67,12 @@ at ff_hot. The output swing stays inside the schematic's (side A reaches
      - also M26 and M19 with M20 first in the sinks row, and the CMFB's
        inner columns nearest the rows with bias columns between them
      - 0.6486
+   * - 4 (commit that adds the failure note "MIM top plates in the kit's
+       extraction")
+     - the MIM units' top-plate contacts as 15% strips, which lowers the
+       coupling that Magic puts from each top plate to its bottom plate;
+       the summing nodes evened again at 108.0 fF each
+     - 0.1205
 
 - Attempt 2 shows the lever. The CMFB senses the summing nodes through two
   small MIM capacitors (30 fF together) onto cms, so every femtofarad of
@@ -84,5 +90,7 @@ at ff_hot. The output swing stays inside the schematic's (side A reaches
 
 On the layout of attempt 2 the other corners read 0.0335% at tt and
 0.0737% at ss_cold, with the zero point at 172.8, 200.3 and 148.0 fF (tt,
-ss_cold, ff_hot). The row misses by 0.009% at ff_hot and stays on the
-pending list with this figure.
+ss_cold, ff_hot). The CI run of commit 7fdc028 read 0.175% at ff_hot on
+that layout. Attempt 4 (scratch ``signoff sim``) reads 0.0369% at tt,
+0.0323% at ss_cold and 0.1205% at ff_hot; the row stays on the pending list
+with the figure of the last CI run.

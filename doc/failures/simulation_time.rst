@@ -229,3 +229,60 @@ planted faults 571 s). Its first three gaps started together, two of them
 at tt, and the slow-corner priority then gave the freed slots to ss_cold;
 by the elapsed times seen during the run each tt and ss_cold gap took 20
 to 30 minutes.
+
+Where the time goes, and what is left
+-------------------------------------
+
+The CI run of commit ddd72e3 (the landing run, same design as 7fdc028)
+took 78.3 minutes. In the run folders of the CI run of 7fdc028 the read's
+fifteen gaps held the cores from the start to 61.6 minutes; the fifteen
+other benches (the 20 mismatch samples, ``fe_transfer``, the loop benches,
+the model's benches, the cold start and the decimator's flow) finished 42
+minutes in, beside the read. By the figures above, an idle core needs about
+14 minutes of CPU for a gap at tt and ff_hot and about 24 at ss_cold with
+the extracted front end, so the read alone is about 260 minutes of CPU and
+the other benches about 100 more: at least 45 minutes of wall time on eight
+cores before the 1.3 times slowdown that eight busy cores showed, and before
+the planted faults (about 9.5 minutes, most of it ``fe_transfer`` and the
+model's block runs at three corners again). CI can't meet 45 minutes while
+the read simulates five gaps of 263 cycles at three corners with this many
+transistors.
+
+Tried in this round, on a 40-cycle copy of gap 0 at tt (scratch, one thread
+each, two copies at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - Newton iterations
+     - timepoints
+     - CPU (s)
+   * - none (the CI options)
+     - 76967
+     - 11327
+     - 184 to 209
+   * - ``method=gear``
+     - 126043
+     - 21358
+     - 321
+   * - the extraction's parallel fingers merged into one device each (257
+       to 183 transistors)
+     - 75170
+     - 11092
+     - 162, against 192 for the same netlist unmerged beside it
+
+Gear integration doubles the timepoints, so trapezoidal stays. Merging the
+fingers saves about 15%, but signoff simulates the extraction that its own
+pex makes, which splits the fingers, and a netlist of our own making would
+take the judged netlist out of signoff's hands for a saving that doesn't
+reach 45 minutes; it was not taken.
+
+What is left is in the circuit: fewer transistors at each clock edge. Only
+the front end's OTA takes its CMFB reference at vcmi (0.45 V), which one
+NMOS passes at every corner; its two cmref switches as single devices would
+remove 28 of the column's transistors (under 4%), and the integrators' OTAs
+take theirs at vcm (0.75 V), where a single device fails at ss_cold. A
+leaner bootstrapped switch, which all 32 switches would share, is the one
+lever of the size needed; it has not been tried, because the switch's
+stress repair and its drawn layout would have to be made again.

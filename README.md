@@ -123,6 +123,7 @@ make check    # the tests: unit tests, then signoff run on every configuration (
 | `make layout` | draws the front end as one flat cell, with Magic and KLayout DRC and netgen LVS against its netlist without wire loads |
 | `make layout-gds` | draws the front end only, for signoff (`make signoff` runs it) |
 | `make doc/layout_frontend.png` | the picture of the front-end layout |
+| `make capm-shield` | the stand-in for the kit's MIM extraction: the front end extracted again with capm shielding metal4 from metal3, then fe_transfer, the 20-sample zero offset and the read at tt on it (`doc/failures/mim_top_plate.rst`) |
 | `make layout-switch`, `make layout-ota`, `make layout-mim` | draws `switch_boot`, the OTA and the MIM arrays alone, with Magic and KLayout DRC and netgen LVS |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/block_benches.rst` |
 | `signoff sim signoff/column.toml BENCH --corner C` | one bench at one corner while designing |
