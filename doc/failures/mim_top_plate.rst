@@ -140,9 +140,9 @@ What stays open
 read_typical and zero_offset are judged on signoff's extraction, which
 holds the artefact, and stand in the pending list with reasons that start
 with ``tool:`` and the stand-in's figures. On the stand-in both are met,
-read_typical with little room (2.66% against 3%): the coupling that is left
-between a unit's top-plate contact strip and the kit's metal4 strip over its
-bottom-plate via (0.32 fF a unit with the strip at the east edge, 0.13 fF at
-the west edge, by the table above) still adds to Cref. The inner nets of the
+read_typical with little room (2.66% against 3%): what is left of each
+unit's coupling with capm as a shield (0.32 fF with the contact strip at the
+east edge, nearer the kit's metal4 strip over the bottom-plate via, and
+0.13 fF at the west edge, by the table above) still adds to Cref. The inner nets of the
 bootstrapped switches' own MIM capacitors carry the same artefact; the
 stand-in leaves them as signoff extracted them.

@@ -21,45 +21,48 @@ The front end and modulator are designed after *A 10 Bit Interface Circuit for a
 
 ## Results
 
-The figures below are from the CI run of commit 7fdc028 (`.ci/run` on a clean clone), the first with the front end drawn. It ended in SIGNOFF FAIL: `signoff/frontend.toml` passed, and `signoff/column.toml` missed four rows that the schematic had met, which now stand in `signoff/pending` (note on the extracted read, `doc/failures/extracted_read.rst`). The source column says where each figure comes from. "Extracted" means the column with the drawn front end's extraction (capacitance only) and every other block from its schematic; signoff's own table calls these rows "on the schematic", because the configuration is of kind models. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and the SNDR comes from the modulator model with parameters from block runs at the same corner (`doc/model.rst`).
+The figures below are from the CI run of commit 821d815 (`.ci/run` on a clean clone, 61.6 minutes, exit 0). `signoff/frontend.toml` ended in SIGNOFF PASS and `signoff/column.toml` in SIGNOFF OPEN: every row that fails stands in `signoff/pending`. The source column says where each figure comes from. "Extracted" means the column with the drawn front end's extraction (capacitance only) and every other block from its schematic; signoff's own table calls these rows "on the schematic", because the configuration is of kind models. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and the SNDR comes from the modulator model with parameters from block runs at the same corner (`doc/model.rst`).
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| read_typical | 3.0% FS | 15.41% | | | extracted | missed, pending |
-| read_linearity | 1.5% FS | 0.0715% | 1.577% | 1.873% | extracted | missed at ss_cold and ff_hot, pending |
-| model_agreement | 0.5% FS | 0.102% | 2.079% | 2.491% | model and extracted | missed at ss_cold and ff_hot, pending |
-| fe_phase_margin, worse phase | 55 deg | 85.57 | 83.95 | 86.05 | extracted (both configurations) | met |
-| fe_inl, best-fit line | 0.1% FS | 0.0439% | 0.0444% | 0.175% | extracted | missed at ff_hot, pending |
-| int1_phase_margin | 45 deg | 86.66 | 90.63 | 84.39 | extracted | met |
-| int2_phase_margin | 45 deg | 80.43 | 81.39 | 79.16 | extracted | met |
-| cm_phase_margin, worst of three OTAs | 45 deg | 63.80 | 64.34 | 64.91 | extracted | met |
-| zero_offset, 3 sigma of 20 samples | 5% FS | mean -11.97%, band -13.16 to -10.78% | | | extracted | missed (read as met on the signed figure), pending |
+| read_typical | 3.0% FS | 6.66% | | | extracted | missed, pending (`tool:` row: the kit's MIM extraction; 2.66% on the stand-in) |
+| read_linearity | 1.5% FS | 0.0149% | 0.0578% | 0.2734% | extracted | met |
+| model_agreement | 0.5% FS | 0.079% | 0.347% | 0.154% | model and extracted | met |
+| fe_phase_margin, worse phase | 55 deg | 85.50 | 83.89 | 85.96 | extracted (both configurations) | met |
+| fe_inl, best-fit line | 0.1% FS | 0.0369% | 0.0323% | 0.1205% | extracted | missed at ff_hot, pending |
+| int1_phase_margin | 45 deg | 86.65 | 90.60 | 84.40 | extracted | met |
+| int2_phase_margin | 45 deg | 80.43 | 81.34 | 79.16 | extracted | met |
+| cm_phase_margin, worst of three OTAs | 45 deg | 63.81 | 64.29 | 64.93 | extracted | met |
+| zero_offset, 3 sigma of 20 samples | 5% FS | 5.97% (band from 3.73%) | | | extracted | missed, pending (`tool:` row: the kit's MIM extraction; 2.08% on the stand-in) |
 | supply_current at 1.8 V, 27 C | 300 uA | 221.4 uA | | | extracted | met |
-| noise at 125 C, estimate | 12 aF | 12.54 aF | 13.21 aF | 12.00 aF | extracted | missed at tt and ss_cold, pending |
-| cm_imbalance_noise (own row), at 125 C | 2 aF | 0.002 aF | 0.816 aF | 0.878 aF | extracted | met |
-| int1_input_cm (own row) | 0.55 V | | 0.469 V | | extracted | met |
-| int1_tail_headroom (own row) | 0.15 V | 0.775 V | 0.422 V | 1.176 V | extracted | met |
+| noise at 125 C, estimate | 12 aF | 12.33 aF | 13.02 aF | 11.79 aF | extracted | missed at tt and ss_cold, pending |
+| cm_imbalance_noise (own row), at 125 C | 2 aF | 0.003 aF | 0.817 aF | 0.876 aF | extracted | met |
+| int1_input_cm (own row) | 0.55 V | | 0.471 V | | extracted | met |
+| int1_tail_headroom (own row) | 0.15 V | 0.773 V | 0.419 V | 1.182 V | extracted | met |
 | switch_stress (own row) | 2.0 V | | | 1.997 V | schematic (switch alone) | met |
-| sndr, -6 dBFS sine in 2 kHz, decimated words | 56 dB | 62.83 dB | 63.73 dB | 59.50 dB | model | met; stretch of 62 dB missed at ff_hot |
+| sndr, -6 dBFS sine in 2 kHz, decimated words | 56 dB | 62.85 dB | 64.09 dB | 58.90 dB | model | met; stretch of 62 dB missed at ff_hot |
 | decimator_bench, mismatching words | 0 | 0 | | | RTL, driven by the model | met |
 | decimator_reset, unknown outputs | 0 | 0 | | | RTL | met |
 | decimator setup and hold slack, slow and fast with 5% derate | 0 ns | 1545.6 ns, 0.199 ns | | | routed | met |
 | decimator routing and antenna violations | 0 | 0 | | | routed | met |
-| drc, lvs and pex of the drawn front end (`frontend.toml`) | 0 errors, match | pass, 59854 um2, 2498 fF of wiring | | | layout | met |
+| drc, lvs and pex of the drawn front end (`frontend.toml`) | 0 errors, match | pass, 59854 um2, 2302 fF of wiring | | | layout | met |
 
-The read's deviation from the expected density is judged at tt alone. At ss_cold and ff_hot it reads 56.0% and 29.2%, because the MIM reference moves with the corner while the pixel does not, and that offset and gain are trimmed at system level. In the same run `int2_dac_polarity` was caught by sndr (-8.1 to -12.6 dB), `decimator_width` by the decimator's bench (2 mismatching words) and `c2b_unit_on_vss` by LVS of the drawn front end. `c2_phases_swapped`, now a slip in the layout script, drove fe_inl to 16.0 to 40.9%, but signoff credits no catch while fe_inl fails without the fault at ff_hot, so it stands in the pending list.
+The read's deviation from the expected density is judged at tt alone. At ss_cold and ff_hot it reads 47.8% and 43.0%, because the MIM reference moves with the corner while the pixel does not, and that offset and gain are trimmed at system level. In the same run `int2_dac_polarity` was caught by sndr (-7.75 to -12.52 dB), `decimator_width` by the decimator's bench (2 mismatching words) and `c2b_unit_on_vss` by LVS of the drawn front end. `c2_phases_swapped`, a slip in the layout script, drove fe_inl to 15.4 to 45.2%, but signoff credits no catch while fe_inl fails without the fault at ff_hot, so it stands in the pending list.
 
-On the schematic front end, in the CI run of commit 89ec539, the rows that the extraction now misses read: read_typical 0.618%, read_linearity 0.0098, 0.0114 and 0.146%, fe_inl 0.0119, 0.0288 and 0.0827%, zero_offset 0.849% and noise 11.75, 12.46 and 11.19 aF.
+read_typical and zero_offset miss on signoff's extraction because the kit's Magic deck orders the MIM plane above metal5, so it couples every MIM unit's top-plate metal4 to its bottom plate through the capm plate that shields them in silicon. That adds to Cref against the external pixel. `make capm-shield` is the stand-in: the same layout extracted with a run-time copy of the deck whose plane order puts capm between metal3 and metal4, then the same benches at tt. In scratch runs of 821d815 it gives a zero point of 165.28 fF (schematic 164.0), read_typical 2.66% and zero_offset 2.08% at 3 sigma (`doc/failures/mim_top_plate.rst`).
 
-Front-end figures from `fe_transfer` in the CI run of 7fdc028 (extracted):
+On the schematic front end, in the CI run of commit 89ec539, the rows that the extraction misses read: read_typical 0.618%, fe_inl 0.0119, 0.0288 and 0.0827%, zero_offset 0.849% and noise 11.75, 12.46 and 11.19 aF.
+
+Front-end figures from `fe_transfer` in the CI run of 821d815 (extracted):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| summing nodes' p1-to-p2 step (mV) | 1.08 | -2.10 | 8.60 |
-| p2 output common mode against vcm (mV) | -0.98 | 1.28 | 8.81 |
-| zero point (fF) | 172.8 | 200.3 | 148.0 |
+| gain (mV/fF) | 4.622 | 3.981 | 5.377 |
+| zero point (fF) | 167.57 | 195.12 | 142.73 |
+| summing nodes' p1-to-p2 step (mV) | 1.57 | -1.72 | 7.60 |
+| p2 output common mode against vcm (mV) | 6.40 | 7.92 | 17.76 |
 
-The extraction adds about 136 fF of wiring to each summing node and 354 to 374 fF to each output, against 5 fF and 10 fF estimated on the schematic (`doc/layout_frontend.rst`).
+The extraction adds 108.0 fF of wiring to each summing node and 278 to 298 fF to each output, against 5 fF and 10 fF estimated on the schematic (`doc/layout_frontend.rst`).
 
 Block benches, from `make blocks` and scratch `signoff sim` runs at the crossings (details in `doc/block_benches.rst`). Each figure was recorded in the commit named, and the block's netlist has not changed since, device for device:
 
@@ -82,8 +85,10 @@ Block benches, from `make blocks` and scratch `signoff sim` runs at the crossing
 | commit d76e499 | five gaps at a time over all corners, `signoff run -j 6` | 3039 s | 332 s | 56.3 min |
 | commit 89ec539 | the same | 2729 s | 241 s | 49.6 min |
 | commit 7fdc028 | a slot for each core, slow corner first; extracted front end, model benches, `frontend.toml` beside the column | 3701 s | 571 s | 71.3 min, SIGNOFF FAIL |
+| commit ddd72e3 | the same (landing run) | | | 78.3 min |
+| commit 821d815 | the same, MIM units with 15% contact strips | 3093 s | 594 s | 61.6 min, SIGNOFF OPEN |
 
-CI misses the 45 minutes that we aim at. One gap of the read takes about 10.5 minutes of CPU at tt and ff_hot and 18.5 at ss_cold on an idle core, so the fifteen gaps need about 200 minutes of CPU and the other benches about 100 more. Eight busy cores run each simulation about 1.3 times slower than one (a 30-cycle copy of a gap took 64 s alone and 79 to 92 s with eight copies at once), and more simulations than cores slow them further: with fifteen gaps at once each tt gap took about 21 minutes of CPU. In the run of d76e499 the ss_cold gaps, the longest, happened to take their slots last, so the read ended with four ss_cold gaps alone; in the run of 89ec539 they ran earlier. The run of 7fdc028 was the first on the extracted front end, which costs about a third more CPU in each gap (a 40-cycle copy of a tt gap: 74297 Newton iterations and 141 s against 70002 and 105 s), and it added the model's block runs and `frontend.toml`; by the elapsed times seen during the run, tt and ss_cold gaps took 20 to 30 minutes each. The analysis is in the note on simulation time (`doc/failures/simulation_time.rst`).
+CI misses the 45 minutes that we aim at. One gap of the read takes about 10.5 minutes of CPU at tt and ff_hot and 18.5 at ss_cold on an idle core, so the fifteen gaps need about 200 minutes of CPU and the other benches about 100 more. Eight busy cores run each simulation about 1.3 times slower than one (a 30-cycle copy of a gap took 64 s alone and 79 to 92 s with eight copies at once), and more simulations than cores slow them further: with fifteen gaps at once each tt gap took about 21 minutes of CPU. In the run of d76e499 the ss_cold gaps, the longest, happened to take their slots last, so the read ended with four ss_cold gaps alone; in the run of 89ec539 they ran earlier. The run of 7fdc028 was the first on the extracted front end, which costs about a third more CPU in each gap (a 40-cycle copy of a tt gap: 74297 Newton iterations and 141 s against 70002 and 105 s), and it added the model's block runs and `frontend.toml`; by the elapsed times seen during the run, tt and ss_cold gaps took 20 to 30 minutes each. The run of 821d815 took 61.6 minutes with the same scheduling; by the CPU each gap needs on an idle core (about 14 minutes at tt and ff_hot and 24 at ss_cold with the extracted front end), the read alone is about 260 minutes of CPU and the other benches about 100 more, so eight cores can't finish it in 45 minutes. Gear integration (twice the timepoints) was tried and rejected; merging the extraction's parallel fingers saved about 15% in a scratch netlist but would replace signoff's extraction, and was not taken. The analysis is in the note on simulation time (`doc/failures/simulation_time.rst`).
 
 Wall and CPU time of each bench at one corner, measured with `signoff sim signoff/column.toml BENCH --corner C`, one bench at a time:
 
@@ -164,10 +169,10 @@ doc/             datasheet and its plots, design review table, block bench resul
 
 ## Open items
 
-- The CI run of 7fdc028, the first on the extracted front end, ended in SIGNOFF FAIL: read_typical (15.4% at tt), read_linearity and model_agreement at ss_cold and ff_hot, and zero_offset miss, where the schematic met them. The extraction moved the front end's zero point by 8.8 fF at tt, and the 200 fF point bends at the slow and fast corners (`doc/failures/extracted_read.rst`). No attempt has been made on them yet; they stand in `signoff/pending`, and the next CI run is expected to end in SIGNOFF OPEN with them listed.
-- zero_offset read as met in that run only because the bench printed a signed offset; it now prints the magnitude.
-- The noise estimate misses at tt and ss_cold on the extracted front end, and fe_inl at ff_hot. Four circuit attempts and three layout attempts are recorded in `doc/failures/noise.rst` and `doc/failures/fe_linearity.rst`; the levers left are in the circuit.
+- read_typical (6.66%) and zero_offset (5.97%) miss on signoff's extraction, which counts a coupling through each MIM unit's capm plate that the silicon does not have; they stand in `signoff/pending` as `tool:` rows, and the stand-in `make capm-shield` meets both at tt (2.66% and 2.08%). No MIM unit was resized against the artefact (`doc/failures/mim_top_plate.rst`).
+- The noise estimate misses at tt and ss_cold on the extracted front end, and fe_inl at ff_hot. Four circuit attempts and three layout attempts on the noise, and four layout attempts on fe_inl, are recorded in `doc/failures/noise.rst` and `doc/failures/fe_linearity.rst`; the levers left are in the circuit.
 - The planted fault `c2_phases_swapped` is listed as pending, because fe_inl fails without it at ff_hot.
-- CI took 71 minutes in its last run, over the 45 minutes aimed at (see Run times). Less work in each gap needs fewer transistors switching at each clock edge, which is a circuit change (note on simulation time).
-- The SNDR's stretch of 62 dB is missed at ff_hot (59.5 dB).
+- Before the MIM fix, the 200 fF point at ss_cold locked into an alternating bit pattern that integrator 1's chopper at fs/2 turns into offset. With the fix the five read points lie off that pattern, but a pixel within a few femtofarads of a corner's zero point can still lock; no read has been made there (`doc/failures/extracted_read.rst`).
+- CI took 61.6 minutes in its last run, over the 45 minutes aimed at (see Run times). The read alone needs about 260 minutes of CPU on eight cores; reaching 45 minutes needs fewer transistors switching at each clock edge, in practice a leaner bootstrapped switch, which has not been tried (note on simulation time).
+- The SNDR's stretch of 62 dB is missed at ff_hot (58.9 dB).
 - At ss_cold both integrators' outputs part during the reset (70 mV on integrator 1 after three cycles, 130 mV after eight), where at tt they stay together. It was seen in the model's block runs and not looked into (`doc/model.rst`).

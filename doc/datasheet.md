@@ -49,26 +49,26 @@ With `trim_gain` tied to `vrefp` and `trim_offset` to `vcm`, the read is ratiome
 
 Corners: tt is 1.8 V and 27 C; ss_cold is 1.62 V and -40 C with resistors and capacitors high; ff_hot is 1.98 V and 125 C with both low. Noise rows are at 125 C. The source column says whether a figure comes from the schematic (transistors with estimated wire loads), the extracted layout or the model.
 
-All figures are from the CI run of commit 7fdc028. Rows marked "missed" stand in the project's pending list.
+All figures are from the CI run of commit 821d815. Rows marked "missed" stand in the project's pending list.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | supply | | 1.8 V | 1.62 V | 1.98 V | |
 | supply current, converting | 300 uA at tt | 221.4 uA | | | extracted |
-| read deviation from the expected density, no fit | 3% FS at tt | 15.41% (missed) | 56.0% | 29.2% | extracted |
-| read linearity, end-point fit | 1.5% FS | 0.072% | 1.58% (missed) | 1.87% (missed) | extracted |
-| front-end linearity, best-fit line | 0.1% FS | 0.044% | 0.044% | 0.175% (missed) | extracted |
-| front-end gain | | 4.49 mV/fF | 3.89 mV/fF | 5.20 mV/fF | extracted |
-| front-end zero point | | 172.8 fF | 200.3 fF | 148.0 fF | extracted |
-| zero-scale offset, 20 samples | 5% FS at 3 sigma | mean -11.97% (missed) | | | extracted |
-| input-referred noise at 125 C, 2 kHz band, estimate | 12 aF rms | 12.54 aF (missed) | 13.21 aF (missed) | 12.00 aF | extracted |
-| SNDR, -6 dBFS sine near 250 Hz, 2 kHz band | 56 dB | 62.8 dB | 63.7 dB | 59.5 dB | model |
-| front-end loop phase margin | 55 deg | 85.6 | 84.0 | 86.1 | extracted |
-| integrator 1, 2 phase margin | 45 deg | 86.7, 80.4 | 90.6, 81.4 | 84.4, 79.2 | extracted |
+| read deviation from the expected density, no fit | 3% FS at tt | 6.66% (missed; 2.66% with capm as a shield, scratch) | 47.8% | 43.0% | extracted |
+| read linearity, end-point fit | 1.5% FS | 0.015% | 0.058% | 0.273% | extracted |
+| front-end linearity, best-fit line | 0.1% FS | 0.037% | 0.032% | 0.121% (missed) | extracted |
+| front-end gain | | 4.62 mV/fF | 3.98 mV/fF | 5.38 mV/fF | extracted |
+| front-end zero point | | 167.6 fF | 195.1 fF | 142.7 fF | extracted |
+| zero-scale offset, 20 samples | 5% FS at 3 sigma | 5.97% (missed; 2.08% with capm as a shield, scratch) | | | extracted |
+| input-referred noise at 125 C, 2 kHz band, estimate | 12 aF rms | 12.33 aF (missed) | 13.02 aF (missed) | 11.79 aF | extracted |
+| SNDR, -6 dBFS sine near 250 Hz, 2 kHz band | 56 dB | 62.9 dB | 64.1 dB | 58.9 dB | model |
+| front-end loop phase margin | 55 deg | 85.5 | 83.9 | 86.0 | extracted |
+| integrator 1, 2 phase margin | 45 deg | 86.7, 80.4 | 90.6, 81.3 | 84.4, 79.2 | extracted |
 | common-mode loops, worst phase margin | 45 deg | 63.8 | 64.3 | 64.9 | extracted |
 | largest device voltage in switch_boot | 2.0 V | | | 2.00 V | schematic |
 | decimator setup, hold slack (slow and fast, 5% derate) | 0 ns | 1545.6 ns, 0.199 ns | | | routed |
-| drawn front end | | 349.4 x 171.3 um, 2498 fF of extracted wiring | | | layout |
+| drawn front end | | 349.4 x 171.3 um, 2302 fF of extracted wiring | | | layout |
 
 The read's deviation at ss_cold and ff_hot is judged at tt only, since the MIM reference moves with the corner and the pixel does not; the trim pins take it out at system level.
 
