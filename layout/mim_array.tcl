@@ -8,8 +8,8 @@ namespace eval mim {
     # um2 of m4 over a unit extracts as 84 aF, and every um of its edge as
     # up to 71 aF, in parallel with the unit. A contact strip at 15% coverage
     # (0.525 um of the 3.5 um) at one edge of the plate cuts that from 1.67 to
-    # about 0.7 fF a unit (one unit extracted alone) and keeps the via3 far
-    # from the bottom plate's own m4.
+    # 0.57 to 0.76 fF a unit (one unit extracted alone), and the strip stays
+    # at the edge away from the bottom plate's own via and its m4.
     variable coverage 15
     variable top_edge 1.5                ;# centre of the contact strip, from the capm centre
     variable strip_offset 3.35           ;# m4 strip over the bottom-plate via3

@@ -55,12 +55,12 @@ All figures are from the CI run of commit 821d815. Rows marked "missed" stand in
 |---|---|---|---|---|---|
 | supply | | 1.8 V | 1.62 V | 1.98 V | |
 | supply current, converting | 300 uA at tt | 221.4 uA | | | extracted |
-| read deviation from the expected density, no fit | 3% FS at tt | 6.66% (missed; 2.66% with capm as a shield, scratch) | 47.8% | 43.0% | extracted |
+| read deviation from the expected density, no fit | 3% FS at tt | 6.66% (missed; 2.66% with capm as a shield, scratch run of 821d815) | 47.8% | 43.0% | extracted |
 | read linearity, end-point fit | 1.5% FS | 0.015% | 0.058% | 0.273% | extracted |
 | front-end linearity, best-fit line | 0.1% FS | 0.037% | 0.032% | 0.121% (missed) | extracted |
 | front-end gain | | 4.62 mV/fF | 3.98 mV/fF | 5.38 mV/fF | extracted |
 | front-end zero point | | 167.6 fF | 195.1 fF | 142.7 fF | extracted |
-| zero-scale offset, 20 samples | 5% FS at 3 sigma | 5.97% (missed; 2.08% with capm as a shield, scratch) | | | extracted |
+| zero-scale offset, 20 samples | 5% FS at 3 sigma | 5.97% (missed; 2.08% with capm as a shield, scratch run of 821d815) | | | extracted |
 | input-referred noise at 125 C, 2 kHz band, estimate | 12 aF rms | 12.33 aF (missed) | 13.02 aF (missed) | 11.79 aF | extracted |
 | SNDR, -6 dBFS sine near 250 Hz, 2 kHz band | 56 dB | 62.9 dB | 64.1 dB | 58.9 dB | model |
 | front-end loop phase margin | 55 deg | 85.5 | 83.9 | 86.0 | extracted |
