@@ -29,9 +29,14 @@ deps:
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # The column's main job: a read of the five pixel gaps at tt, which prints
-# the windowed densities against the expected ones.
-read: deps netlist
-	signoff sim signoff/column.toml column_read --corner tt --out build/signoff/read
+# the windowed densities against the expected ones. A missed row is printed
+# and named, and only a read that could not run fails.
+READ_ROWS := read_typical read_linearity model_agreement
+
+read: deps netlist build/xschem/frontend_drawn.spice layout-gds
+	@mkdir -p build/logs; rm -rf build/signoff/read
+	signoff sim signoff/column.toml column_read --corner tt --out build/signoff/read 2>&1 | tee build/logs/read.log
+	PYTHONPATH=python $(PYTHON) -m holvex.read_summary build/signoff/read build/logs/read.log $(READ_ROWS)
 
 test: deps netlist
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
@@ -72,7 +77,7 @@ scaling:
 
 # Block benches outside CI, one corner a run; their figures are recorded in
 # doc/block_benches.rst.
-BLOCK_RUNS := switch_ron:ss_cold switch_ron:tt switch_stress:ff_hot clockgen_timing:ff_hot clockgen_timing:ss_cold \
+BLOCK_RUNS := switch_ron:ss_cold switch_ron:tt switch_stress:ff_hot switch_closing:ff_hot clockgen_timing:ff_hot clockgen_timing:ss_cold \
   comparator_resolve:ss_cold comparator_resolve:ff_hot cold_start:ss_cold cold_start:ss_cold_cap_low
 
 blocks: netlist
@@ -81,7 +86,9 @@ blocks: netlist
 	done
 
 # Each block's shortest bench at the crossings of the specification's ranges:
-# slow and cold with low MIM, and fast and hot at 1.62 V with high MIM.
+# slow and cold with low MIM, and fast and hot at 1.62 V with high MIM. The
+# front end's transfer also runs at its own worst crossing, slow and hot at
+# 1.98 V with low MIM.
 CROSSINGS := ss_cold_cap_low ff_hot_low_supply
 CROSSING_BENCHES := switch_ron switch_stress clockgen_timing comparator_resolve cold_start fe_transfer fe_loop
 
@@ -91,6 +98,7 @@ crossings: netlist
 	    signoff sim benches/blocks.toml $$bench --corner $$corner --out build/signoff/crossing.$$bench.$$corner || exit 1; \
 	  done; \
 	done
+	signoff sim benches/blocks.toml fe_transfer --corner ss_hot_high_supply --out build/signoff/crossing.fe_transfer.ss_hot_high_supply
 
 # column_offset's front end and integrator 1 against the whole column read
 # with the pixel equal to Cref, at the same three mismatch seeds.

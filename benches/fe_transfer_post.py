@@ -29,6 +29,9 @@ side_b = [figures[f"side_b_{k}"] for k in points]
 print(f"inl_pct = {fit.best_fit_inl_pct(pixels, outputs):.5f}")
 print(f"gain_mv_per_ff = {1e-12 * (outputs[-1] - outputs[0]) / (pixels[-1] - pixels[0]):.5f}")
 print(f"cm_step_mv = {max(steps, key=abs):.4f}")
+# How far the step moves with the pixel: the part that the nodes' imbalance
+# turns into nonlinearity, where a constant step is only an offset.
+print(f"cm_step_spread_mv = {max(steps) - min(steps):.4f}")
 
 # P2 OUTPUT COMMON MODE
 # Side B carries no signal, so its lift from vcm is the common-mode error; the

@@ -140,10 +140,10 @@ def model_of(name, path):
     return next(iter(definitions))
 
 
-def blocks(fixture, parents):
+def blocks(fixture, parents, pixel=CPIX):
     lines = [
-        "* PIXEL AT MID-SCALE",
-        f"cpixel pix pixdrv {CPIX:.6g}",
+        "* PIXEL",
+        f"cpixel pix pixdrv {pixel:.6g}",
         f"cline pix 0 {CLINE:.3g}",
         "",
         "* BLOCKS",
@@ -161,12 +161,16 @@ def blocks(fixture, parents):
     return "\n".join(lines)
 
 
-def bit_sources(fixture):
-    """Zero-input bit pattern and the integrators' reset, through 100 ohm."""
-    if fixture == "frontend":
+def bit_sources(fixture, release=None):
+    """Zero-input bit pattern and the integrators' reset, through 100 ohm.
+
+    The front end alone keeps integrator 1 in reset unless a release instant
+    is given.
+    """
+    if fixture == "frontend" and release is None:
         reset = f"vsrc_rsti src_rsti 0 pwl(0 0 {RAMP} {{supply}})\nvsrc_rstib src_rstib 0 dc 0"
     else:
-        release = TSTART + RESET_CYCLES * PERIOD
+        release = TSTART + RESET_CYCLES * PERIOD if release is None else release
         reset = (f"vsrc_rsti src_rsti 0 pwl(0 0 {RAMP} {{supply}} {release} {{supply}} {release + 2e-9} 0)\n"
                  f"vsrc_rstib src_rstib 0 pwl(0 0 {RAMP} 0 {release} 0 {release + 2e-9} {{supply}})")
     edge = RAMP + 1.5 * PERIOD + 10e-9
@@ -208,17 +212,22 @@ def run(folder, name, text):
     return log
 
 
-def transient_state(folder, env, fixture, phase, parents):
-    """Node voltages of the clocked blocks at the freeze instant of a phase."""
-    stop = freeze_time(phase)
-    deck = f"""* {fixture} transient up to the {phase} freeze instant
-{includes(env, parents)}
+def transient_head(env, fixture, parents, pixel, release):
+    """Supply ramp, bench sources and blocks of a freeze transient."""
+    return f"""{includes(env, parents)}
 .param supply={env['SIGNOFF_VDD']}
 vsupply vdd 0 pwl(0 0 {RAMP} {{supply}})
 xsources vrefp vrefn vcmi vcm trim_gain trim_offset ibias clk rst bench_sources
 + supply={{supply}} ramp={RAMP} period={PERIOD} reset_cycles={RESET_CYCLES}
-{bit_sources(fixture)}
-{blocks(fixture, parents)}
+{bit_sources(fixture, release)}
+{blocks(fixture, parents, pixel)}"""
+
+
+def transient_state(folder, env, fixture, phase, parents, pixel=CPIX, release=None):
+    """Node voltages of the clocked blocks at the freeze instant of a phase."""
+    stop = freeze_time(phase)
+    deck = f"""* {fixture} transient up to the {phase} freeze instant
+{transient_head(env, fixture, parents, pixel, release)}
 
 .tran 10n {stop} {stop - 4e-9} 20n
 .control
@@ -230,6 +239,45 @@ write state.raw
 """
     run(folder, "state", deck)
     return read_last_point(folder / "state.raw")
+
+
+def transient_states(folder, env, fixture, parents, pixel=CPIX, release=None):
+    """Node voltages at the freeze instants of both phases, from one transient.
+
+    The run stops at the p2 instant and is saved from just before the p1
+    instant, where a breakpoint source places a time point exactly.
+    """
+    first, last = freeze_time("p1"), freeze_time("p2")
+    deck = f"""* {fixture} transient up to the p1 and p2 freeze instants
+{transient_head(env, fixture, parents, pixel, release)}
+vbreak breakpoint 0 pwl(0 0 {first} 0 {first + 1e-9} 1)
+rbreak breakpoint 0 1meg
+
+.tran 10n {last} {first - 4e-9} 20n
+.control
+set filetype=ascii
+run
+write state.raw
+.endc
+.end
+"""
+    run(folder, "state", deck)
+    try:
+        names, table = ngspice.read_raw(folder / "state.raw")
+    except (OSError, ValueError) as error:
+        raise RuntimeError(str(error)) from None
+    kinds = [kind for _, kind in names]
+    if "time" not in kinds:
+        raise RuntimeError(f"{folder}/state.raw has no time")
+    time = table[:, kinds.index("time")]
+    nearest = int(abs(time - first).argmin())
+    if abs(time[nearest] - first) > 1e-11:
+        raise RuntimeError(f"{folder}/state.raw has no point at the p1 instant, {first:.9g} s")
+    states = {}
+    for phase, row in (("p1", table[nearest]), ("p2", table[-1])):
+        states[phase] = {re.sub(r"^v\((.*)\)$", r"\1", name): float(value)
+                         for (name, kind), value in zip(names, row) if kind == "voltage"}
+    return states
 
 
 def read_last_point(path):
@@ -270,7 +318,7 @@ def flat_elements(env, parents, deck):
     return ngspice.flatten(ngspice.cards(deck, title=True), definitions)
 
 
-def small_signal_deck(env, fixture, phase, parents, state, elements, analyses, title):
+def small_signal_deck(env, fixture, phase, parents, state, elements, analyses, title, pixel=CPIX):
     """Deck frozen in a phase, and the nodes that it holds.
 
     The control block first takes the operating point and writes it to
@@ -284,7 +332,7 @@ vsupply vdd 0 dc {{supply}}
 xlevels vrefp vrefn vcmi vcm trim_gain trim_offset ibias clk rst bench_levels
 + supply={{supply}} clock_level={level}
 {static_bits(state)}
-{blocks(fixture, parents)}
+{blocks(fixture, parents, pixel)}
 
 {elements}
 """
@@ -323,13 +371,6 @@ def run_frozen(folder, name, deck, holds):
     """Run a frozen deck, then check its operating point against the frozen state."""
     log = run(folder, name, deck)
     return log, check_holds(folder, holds)
-
-
-def subckt_ports(text, name):
-    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$((?:\n\+.*$)*)", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise RuntimeError(f"no subcircuit {name}")
-    return (match.group(1) + " " + match.group(2).replace("+", " ")).split()
 
 
 def drawn_definition(env, cell):
@@ -417,9 +458,17 @@ def move_flat(lines, ota_ports, nets, new_nets):
 
     An element of the OTA is told from the parent's own by its nets inside
     the OTA (xota_...). Every one of them must be found.
+
+    An extracted coupling capacitor between the port's net and the far plate
+    of a moved capacitor (pix to xota_cms) lies in parallel with that
+    capacitor, between the same two nets, and much of it is the capacitor's
+    own plate edge and contact metal. It moves with the capacitor: left on the
+    port's net it would close the loop around the break. Couplings to any
+    other net of the OTA (xota_tail to xota_cms) stay where they are.
     """
     changes = [(port, net, new) for port, net, new in zip(ota_ports, nets, new_nets) if net != new]
     targets = {port: ota_port_elements(ota_ports, nets, port) for port, _, _ in changes}
+    plates = {port: parallel_plates(wanted) for port, wanted in targets.items()}
     found = {port: set() for port in targets}
     result = []
     for line in lines:
@@ -436,12 +485,28 @@ def move_flat(lines, ota_ports, nets, new_nets):
             if key in targets[port]:
                 moved_nodes = [new if node == net else node for node in moved_nodes]
                 found[port].add(key)
+            elif is_coupling(words, model) and set(nodes) - {net} <= plates[port] and len(set(nodes)) == 2:
+                moved_nodes = [new if node == net else node for node in moved_nodes]
         result.append(" ".join([words[0], *moved_nodes, *words[1 + len(nodes):]]))
     for port, wanted in targets.items():
         if found[port] != wanted:
             raise RuntimeError(f"{len(wanted - found[port])} of the OTA's elements on {port} "
                                "are not in the extracted netlist")
     return result
+
+
+def parallel_plates(signatures):
+    """Far plates of the OTA's capacitors among the signatures of one port."""
+    plates = set()
+    for model, nodes in signatures:
+        if model and model.startswith("sky130_fd_pr__cap_") and len(nodes) == 2 and None in nodes:
+            plates.update(node for node in nodes if node is not None)
+    return plates
+
+
+def is_coupling(words, model):
+    """True for a plain capacitor card, as the extraction writes its couplings."""
+    return model is None and words[0][0] == "c"
 
 
 def ota_port_elements(ota_ports, nets, port):

@@ -38,7 +38,7 @@ def noise_terms(run_dir, env):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_fe_noise_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     figures = ngspice.read_figures(job.stdout)
-    needed = ("noise_af", "int1_af", "int1_input_uv", "cunit_ff")
+    needed = ("noise_af", "front_end_af", "int1_input_uv", "int1_ota_input_uv", "cunit_ff")
     missing = [name for name in needed if name not in figures]
     if missing:
         sys.exit(f"model_sndr: fe_noise printed no {', '.join(missing)}")
@@ -52,7 +52,7 @@ def main():
 
     # NOISE OF THIS CORNER
     figures = noise_terms(run_dir, env)
-    front_end_af = (figures["noise_af"] ** 2 - figures["int1_af"] ** 2) ** 0.5
+    front_end_af = figures["front_end_af"]
     per_sample = 1 / noise.band_fraction() ** 0.5
     unit = figures["cunit_ff"] * 1e-15
 
@@ -61,12 +61,13 @@ def main():
         parameters, report, seconds = model_blocks.extract(run_dir, env)
     except (RuntimeError, ValueError) as error:
         sys.exit(f"model_sndr: {error}")
-    # The front end's in-band noise, less integrator 1's kT/C, as a white
-    # sample at its output; integrator 2's kT/C from its capacitors.
+    # The front end's in-band noise at its worst pixel, as a white sample at
+    # its output; integrator 1's kT/C and OTA at its input, and integrator
+    # 2's kT/C from its capacitors.
     parameters = dataclasses.replace(
         parameters,
         fe_noise=front_end_af * 1e-3 * per_sample * abs(parameters.fe_gain),
-        int1_noise=figures["int1_input_uv"] * 1e-6,
+        int1_noise=(figures["int1_input_uv"] ** 2 + figures["int1_ota_input_uv"] ** 2) ** 0.5 * 1e-6,
         int2_noise=noise.integrator_ktc_voltage_rms(design.CS2_UNITS * unit, design.CD2_UNITS * unit, temp))
     for name, value in dataclasses.asdict(parameters).items():
         print(f"{name} = {value:.6g}")

@@ -50,6 +50,13 @@ the protective device M5 across its channel at a 1.5 V input) and at tt
 the ff_hot figure. The design and its cause are in the note on the switch
 stress.
 
+The table above is for the cell of commit 79d5272, which is built. A
+resized cell was tried against the stress when cold and when closing across a voltage,
+and its own figures are in the second part of the note on the switch
+stress. They include a miss of the stress row (2.0025 V at ff and -40 C), a
+larger turn-off charge from the input (-11.4 fC at ff_hot) and an
+on-resistance of 403 to 498 ohm at ss_cold (ratio 1.23).
+
 Clock generator
 ---------------
 
@@ -190,6 +197,13 @@ Every block works at both crossings and meets its budget there. The one
 crossing that a block's analysis adds, fast and hot at low supply with high
 MIM for the OTA's output ceiling, is the second of the two, and it is kept
 as the own row fe_inl_low_supply_hot of ``benches/blocks.toml``.
+
+On the extracted front end with the common-mode loop of attempt 7,
+``fe_transfer`` reads 0.0171% at ff_hot_low_supply. A third crossing for
+the front end, slow and hot at 1.98 V with low MIM (ss_hot_high_supply),
+reads 0.1038% and misses. It is the own row fe_inl_slow_hot, run by
+``make crossings`` and listed in ``signoff/pending`` (note on front-end
+linearity). The other blocks were not run again at the crossings.
 
 Offset shortcut
 ---------------

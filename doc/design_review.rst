@@ -268,3 +268,151 @@ by ``layout/mim_reference.py`` for the new unit names, and the planted fault
 ``c2_phases_swapped`` was rewritten for the new drawing. Its faulted netlist
 matches the one that the old patch gave. ``fe_loop`` at tt on the redrawn
 schematics gives a phase margin of 85.58 deg, as before.
+
+Review of the drawn column
+--------------------------
+
+The column with its front end drawn and extracted (commit 79d5272) was
+reviewed by reading its netlists, benches, notes and the logs of a CI run.
+Its findings continue the numbering. Figures named "scratch" come from
+``signoff sim signoff/column.toml BENCH --corner C`` on the commit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 23
+     - The noise estimate left out integrator 1's OTA, whose noise on its
+       summing node is stored with every sample. Counted by hand it took
+       ff_hot from 11.79 aF to 12.2 to 13.1 aF.
+     - high
+     - ``fe_noise`` releases integrator 1 from reset two cycles before the
+       frozen one and takes its OTA's stored noise from ``.noise`` at the end
+       of its integrating phase (p1), referred to the pixel through Cs and
+       C2, as the term ``int1_ota_af``. It reads 6.4 to 6.8 aF (scratch runs
+       of the bench of commit d48838a), more than the hand estimate, because the fold sinks
+       put about 60 nV/rtHz of white noise on integrator 1's summing node.
+       The noise row misses at every corner with every term counted
+       (pending).
+     - ``fe_noise`` at every corner, noise row; noise note
+   * - 24
+     - The noise was estimated at a mid-scale pixel only. At 200 fF and
+       ff_hot the summing nodes differ by 62.9 fF, which doubles the refresh
+       imbalance term.
+     - medium
+     - ``fe_noise`` runs at 133, 167 and 200 fF and each figure is the
+       worst of the three. cm_imbalance reads 1.86 aF at ff_hot with a
+       200 fF pixel (scratch runs of the bench of commit d48838a), under its 2 aF row.
+     - ``fe_noise``, noise and cm_imbalance_noise rows
+   * - 25
+     - The front end's common-mode loop had 8.6 to 11.9 dB at 1 kHz and 0.35
+       to 0.55 MHz of unity gain in p2, so the summing nodes' step grew with
+       the pixel (2.92 to 7.60 mV at ff_hot) and fe_inl missed at ff_hot
+       (0.1205%).
+     - high
+     - Built as attempt 7 of the note on the front end's common-mode
+       loop: 30 fF sense and refresh capacitors, an 8/0.5 um CMFB pair on
+       a vdd body, cms drawn between the summing nodes, and the output
+       load split into 24 units between the outputs and 12 from each output
+       to vss. In p2 the loop reads 32.2, 32.4 and 30.1 dB at 1 kHz and
+       3.24, 3.58 and 2.67 MHz (tt, ss_cold, ff_hot), and fe_inl reads
+       0.0212, 0.0096 and 0.0816% (scratch runs of ``cm_loop`` and
+       ``fe_transfer`` on this revision's extraction). The circuit of
+       commit 79d5272 read 18.1, 19.1 and 16.1 dB and 0.558, 0.636 and
+       0.444 MHz with the same bench. The figure at 1 kHz still misses.
+     - own rows fe_cm_gain_1khz (pending) and fe_cm_unity_gain on
+       ``cm_loop``; ``fe_transfer`` prints ``cm_step_spread_mv`` (1.08,
+       0.75 and 1.73 mV at tt, ss_cold and ff_hot, against 2.17, 1.43 and
+       4.68 mV on commit 79d5272); fe_inl
+   * - 26
+     - ``switch_boot`` passed 2.0 V at the fast corner when cold (2.023 V)
+       and when closing across a voltage (2.058 V at ff_hot, 2.083 V at ff
+       and -40 C).
+     - medium
+     - The largest voltage that a ``switch_boot`` of the column closes
+       across is 1.52 V, on integrator 2's DAC short, read from the column
+       by ``switch_closing`` (integrator 1's chopper closes across 0.75 V).
+       ``switch_stress`` closes across 1.55 V as well as with equal sides,
+       at -40 and 125 C: 2.0587 and 2.0809 V on the cell as built. A
+       resized cell reached 2.0004 and 2.0025 V but left more charge on a
+       floating input. A later candidate reached 1.9910 and 1.9924 V with
+       less charge on a floating input, but an earlier variant of it left
+       the front end railed at ss_cold, and the candidate was not run in a
+       column read, so neither is built (switch stress note).
+     - switch_stress own row at ff_hot at -40 and 125 C (pending);
+       ``switch_closing`` in ``make blocks``
+
+Review of the stronger common-mode loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The common-mode loop change was given to one fresh reviewer with the
+specification, the plan and the changed schematics of a branch that was not kept (the
+16/0.35 um pair, 30 fF capacitors and the load between the outputs), before
+its layout was final. The reviewer ran ``cold_start``, ``cm_loop``,
+``fe_loop``, ``fe_transfer`` at ff_hot_low_supply and operating-point decks
+of its own on the schematic. Start-up at ss_cold settled every CMFB within
+about eight cycles, and no margin fell below its limit (worst integrator
+common-mode margin 49.7 deg at tt). Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 27
+     - At ff_hot and ff_hot_low_supply the 16/0.35 um LVT pair left M25
+       with 35 mV across it, in triode, and every CMFB settled about 200 mV
+       above its reference (summing nodes at 0.66 V).
+     - high
+     - In the next attempt the pair was 8/0.5 um with its body on vdd,
+       which keeps M25 0.25 V above ctl at ff_hot (attempt 6 in the note on the
+       front end's common-mode loop, not built); the printed common modes of ``cold_start`` still have no
+       row.
+     - ``fe_transfer`` (summing nodes in p1 and p2), ``cold_start``
+   * - 28
+     - With the 16/0.35 um pair the front end's p2 loop read 39.9 dB at
+       1 kHz at ff_hot on the schematic.
+     - medium
+     - Not met by the later attempts either (30.0 dB extracted at ff_hot).
+     - fe_cm_gain_1khz row (pending)
+   * - 29
+     - ``--schematic`` runs of the front end drop every estimated wire load
+       of the front end, the OTA and ``switch_boot``, because the drawn
+       netlist carries its own ``ota`` and ``switch_boot`` without
+       capacitors and ngspice ignores the later definitions.
+     - medium
+     - Not fixed. Schematic figures quoted in the notes since the front end
+       was drawn are without wire loads, as the notes say; sign-off runs the
+       extraction.
+     - read at the next review
+   * - 30
+     - ``cold_start`` probes ``xota_tail``, which exists only in the flat
+       extraction, so its rows are not measured with ``--schematic``.
+     - low
+     - Not fixed; CI runs the extraction, where the probe is found.
+     - ``cold_start`` in CI
+   * - 31
+     - With no load to vss the front end's outputs run towards the rails in
+       each non-overlap window (fen 1.603 V at ss_cold, 1.50 V at ff_hot
+       when p2d closes the C2 and sampling switches, against the switch's
+       0.3 to 1.5 V range). ``switch_stress`` at ff_hot gives 2.04 V with a
+       1.6 V input.
+     - medium-low
+     - Fixed in attempt 7 with 12 of the load units on each output to
+       vss and 24 between the outputs. On the extraction the outputs stay
+       within 0.44 to 0.76 V at ss_cold and 0.43 to 0.78 V at ff_hot in
+       the windows (scratch deck of ``fe_transfer``'s circuit, note on the
+       front end's common-mode loop). A 40-cycle copy of a read gap at
+       ss_cold took 508 s of CPU against 563 s for the circuit of commit
+       79d5272, so the slow read of attempt 6 was not caused by the load
+       alone. Its cause was not settled.
+     - ``fe_transfer``, the column read in CI

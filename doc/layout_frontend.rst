@@ -15,7 +15,7 @@ The picture is made by ``make doc/layout_frontend.png`` with
 ``layout/plot_layout.py`` (KLayout, the kit's layer colours, wells,
 diffusion, poly, metal 1 to 4 and the MIM layer only).
 
-The cell is 349.4 um wide and 171.3 um high (59 854 um2 by signoff's
+The cell is 338.6 um wide and 175.0 um high (59 269 um2 by signoff's
 figure).
 
 Floor plan
@@ -30,7 +30,8 @@ runs under the whole cell. The blocks stand above it from left to right:
   dummy ring;
 - the six bootstrapped switches, stacked at 11.1 um, with a column field on
   their left into which each switch's metal2 rails run;
-- the output load of 60 + 60 units.
+- the output load of 48 units, 12 from each output to vss and 24 between
+  the outputs.
 
 The reset switches s1a and s1b and the pixel and Cref drivers (xmpixl,
 xmpixh, xmcrefh, xmcrefl) form one row under the channel, below the OTA's
@@ -173,11 +174,10 @@ Magic reports two extraction warnings, both at the input pair's dummies.
 What the extraction adds
 ------------------------
 
-``signoff extract signoff/frontend.toml frontend`` on the layout with the
-15% contact strips (commit that adds the failure note "MIM top plates in
-the kit's extraction") gives 2.30 pF of wiring in all (2.50 pF with full
-contact coverage on commit 565f5e1). The schematic estimates 5 fF on each
-summing node and 10 fF on each output.
+``signoff extract signoff/column.toml frontend`` on the layout of attempt 7
+in the note on the front end's common-mode loop gives 2.30 pF of wiring in
+all. The schematic estimates 5 fF on each summing node and 10 fF on each
+output.
 
 .. list-table::
    :header-rows: 1
@@ -187,16 +187,16 @@ summing node and 10 fF on each output.
      - largest parts (fF)
    * - pix
      - 108.0
-     - vss 57.5, sumb 12.7, vdd 9.0, c2a 6.8, crefdrv 3.9
+     - vss 56.7, cms 13.9, c2a 6.8, sumb 6.5, tail 4.4
    * - sumb
-     - 108.0
-     - vss 71.7, pix 12.7, c2b 6.9
+     - 108.6
+     - vss 66.3, cms 14.1, c2b 6.9, pix 6.5, tail 4.3
    * - outp
-     - 298.2
-     - vss 206.3, outn 27.3
+     - 298.4
+     - vss 183.6, outn 48.6, vdd 10.7, vcmi 10.1
    * - outn
-     - 277.9
-     - vss 183.8, outp 27.3
+     - 276.3
+     - vss 159.2, outp 48.6, vcmi 10.3, p1d 9.4
    * - c2a, c2b
      - 83.9, 89.8
      - vss 36.3 and 52.8
@@ -204,8 +204,12 @@ summing node and 10 fF on each output.
      - 69.6, 49.7
      - vss 29.6 and 21.6
    * - cms, rb (inside the OTA)
-     - 28.4, 22.6
-     - each other 8.0
+     - 43.7, 24.8
+     - cms to sumb 14.1 and pix 13.9, rb to ctl 5.4
+
+The couplings from the summing nodes onto cms lie in parallel with the
+CMFB's sense capacitors, because the cms column stands between the
+summing-node columns.
 
 Most of the summing nodes' wiring is in the MIM array: its channels, spines
 and what Magic puts from each top plate to its own bottom plate, about
@@ -213,10 +217,7 @@ and what Magic puts from each top plate to its own bottom plate, about
 Cref units' share (3.87 fF) moves the front end's zero point by about
 3.6 fF against the schematic's at every corner; most of it is an artefact
 of the kit's deck (see the failure note "MIM top plates in the kit's
-extraction"). The wiring on the
-CMFB's inner nodes cms and rb slows the front end's common-mode loop, which
-is what bends fe_inl at ff_hot (see the failure note on front-end
-linearity).
+extraction").
 
 Not done
 --------

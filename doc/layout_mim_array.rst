@@ -3,8 +3,8 @@ MIM arrays of the front end
 
 The front end's 38 ratio-setting MIM units (Cref, C2a, C2b, Ctrim and the
 balance capacitor on node B) sit in one common-centroid array inside a ring
-of dummy units. The 120 units of the output load form a second, simpler
-array of two matched halves. Both are drawn by ``layout/mim_array.tcl`` into
+of dummy units. The 48 units of the output load form a second, simpler
+array of four matched groups. Both are drawn by ``layout/mim_array.tcl`` into
 the current edit cell, so the front-end script can call them and stay one flat
 cell:
 
@@ -16,7 +16,8 @@ cell:
    * - ``draw_mim_array x0 y0``
      - Cref, C2a, C2b, Ctrim and balance units, 5 by 9 with a dummy ring
    * - ``draw_mim_load x0 y0``
-     - the 60 + 60 load units on outn and outp, 12 by 10 with a dummy ring
+     - the 48 load units, 12 from each output to vss and 12 each way round
+       between the outputs, 6 by 8 with a dummy ring
 
 Each proc places its lower left corner at ``x0 y0`` (um) and returns its pins
 as ``{net x0 y0 x1 y1}`` on metal 4. Every unit is the kit's
@@ -90,9 +91,14 @@ row.
      - vss, vss
      - 0.000, 0.000
 
-The load array is a checkerboard of outn and outp units, 10 across and 12
-up. Each half is its own point mirror, so both centroids are at the centre
-(0.000, 0.000 um), and every row holds five units of each half.
+The load array is 8 units across and 6 up. N units load outn and P units
+outp to vss, X units have their top plate on outp and their bottom plate on
+outn, and Y units the other way round. The upper three rows repeat N X P Y
+with a shift of one unit per row, and the lower three rows are their point
+mirror, so every group has its centroid at the centre (0.000, 0.000 um) and
+every row holds two units of each group. The load's channels carry outn,
+vss and outp on both the top-plate and the bottom-plate side, with a spine
+for each net on either side of the array.
 
 Routing
 -------

@@ -11,7 +11,7 @@ generator takes the finger width W/nf), and each generated cell is flattened
 at once. The switches come from ``draw_switch_boot`` (see the note
 "Bootstrapped switch layout"), sourced from ``layout/switch_boot.tcl``.
 
-The cell is 125.96 um wide and 120.12 um high (about 15 100 um2). Most of
+The cell is 125.96 um wide and 124.22 um high (about 15 650 um2). Most of
 that is routing channels and the column field, so a denser second cut is
 expected.
 
@@ -27,14 +27,13 @@ pitch of 0.9 um, fills the left 31 um of the cell.
 - Top sources and bias (n-well on ``vdd``): M23, M1, M2, M4, M7, M11 with
   M12, M8.
 - Cascodes and pairs: the input pair in its own n-well on ``tail`` between
-  its two dummies, M24 and M25 in a well on ``etail``, M13 and M14 on
-  ``vdd``.
+  its two dummies, M24 and M25 and M13 and M14 on ``vdd``.
 
 The CMFB's devices stand first in their rows, next to the column field,
 because wiring on ``cms`` and ``rb`` divides the signal of the small sense
 capacitors (see the failure note on front-end linearity).
-- C1 to C4 (y = 70.8 um), 2.6 x 2.6 um each, 5.66 um apart.
-- x1 to x4 stacked at a pitch of 11.1 um from y = 79.8 um, the pitch that
+- C1 to C4, 3.7 x 3.7 um each, 6.76 um apart.
+- x1 to x4 stacked at a pitch of 11.1 um from y = 80.9 um, the pitch that
   keeps their deep n-wells apart.
 
 Every device carries the generator's tap ring (p-tap on ``vss`` for the

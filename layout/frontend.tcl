@@ -24,12 +24,15 @@ namespace eval frontend {
     variable drops {}                   ;# {net x y} of every metal4 drop to the main channel
 
     # OTA columns, summing nodes first: they face the MIM array once the OTA
-    # is mirrored, and vss and vdd shield them from the other columns. sumb
-    # takes the outer place, which has no neighbour, because the balance
-    # units' edges already give it more capacitance than pix. The outputs
-    # stand apart, with vcmi between them.
-    variable ota_columns {sensen inn vss sensep inp vdd ib outp refreshn cmref outn refreshp pa pab pb pbb vcmi
-                          nb ncb pcb tail etail srcp srcn foldp foldn ctl cms rb rpt rnt}
+    # is mirrored. sumb takes the outer place, which has no neighbour,
+    # because the balance units' edges already give it more capacitance than
+    # pix. cms stands between the summing nodes, so its wiring couples to
+    # them, in parallel with the sense capacitors, and hardly to the tail,
+    # ctl or rb. The OTA's channel tracks follow this order, so vss comes
+    # before the outputs to keep their tracks from running beside cms. The
+    # outputs stand apart, with vcmi between them.
+    variable ota_columns {sensen inn cms sensep inp vss vdd ib outp refreshn cmref outn refreshp pa pab pb pbb vcmi
+                          nb ncb pcb tail etail srcp srcn foldp foldn ctl rb rpt rnt}
 
     # OTA ports and the front-end nets on them
     variable ota_nets {vdd vdd  vss vss  ib ib  inp pix  inn sumb  cmref vcmi  pa p1d  pab p1db  pb p2

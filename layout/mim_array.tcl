@@ -63,16 +63,20 @@ namespace eval mim {
     }
 
     # OUTPUT LOAD
+    # N and P load one output to vss, X and Y sit between the outputs, one
+    # each way round.
     variable load_plan {
         nets {
             N {outn vss}
             P {outp vss}
+            X {outp outn}
+            Y {outn outp}
             D {vss vss}
         }
         top_tracks {outn vss outp}
-        bottom_tracks {vss}
+        bottom_tracks {outp vss outn}
         left_spines {outn vss outp}
-        right_spines {vss}
+        right_spines {outp vss outn}
         top_pitch 0.8
         spine_pitch 1.6
     }
@@ -355,16 +359,22 @@ proc draw_mim_array {x0 y0} {
     return [mim::draw $x0 $y0 $mim::array_map $mim::array_plan]
 }
 
-# Output load, 60 units a side in a checkerboard of 10 by 12, whose halves
-# are each their own point mirror about the centre
+# Output load of 48 units in 6 rows of 8. The lower three rows are the
+# point mirror of the upper three, so every kind of unit has its centroid at
+# the centre.
 proc draw_mim_load {x0 y0} {
-    set core {}
-    for {set row 0} {$row < 12} {incr row} {
+    set kinds {N X P Y}
+    set upper {}
+    for {set row 0} {$row < 3} {incr row} {
         set line ""
-        for {set column 0} {$column < 10} {incr column} {
-            append line [expr {($row + $column) % 2 ? "P" : "N"}]
+        for {set column 0} {$column < 8} {incr column} {
+            append line [lindex $kinds [expr {($row + $column) % 4}]]
         }
-        lappend core $line
+        lappend upper $line
+    }
+    set core $upper
+    foreach line [lreverse $upper] {
+        lappend core [string reverse $line]
     }
     return [mim::draw $x0 $y0 $core $mim::load_plan]
 }

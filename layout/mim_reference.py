@@ -3,7 +3,7 @@ import pathlib
 import sys
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
-LOAD_PREFIXES = ("xxcla[", "xxclb[")
+LOAD_PREFIXES = ("xxcla[", "xxclb[", "xxcldp[", "xxcldn[")
 ARRAYS = {
     "mim_array": ("pix sumb c2a c2b crefdrv ctrimdrv vss", lambda name: not name.startswith(LOAD_PREFIXES)),
     "mim_load": ("outn outp vss", lambda name: name.startswith(LOAD_PREFIXES)),

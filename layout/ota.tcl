@@ -13,6 +13,7 @@ namespace eval ota {
     variable track_pitch 0.74           ;# metal3 tracks 0.34 wide
     variable column_pitch 0.9           ;# metal4 columns 0.4 wide
     variable device_gap 1.4             ;# between generated cells, keeps wells of different bodies apart
+    variable cap_size 3.7               ;# CMFB sense and refresh capacitors, about 30 fF
 
     variable nets {vdd vss ib inp inn cmref pa pab pb pbb outp outn sensep sensen vcmi
                    refreshp refreshn nb ncb pcb tail etail srcp srcn foldp foldn ctl cms rb rpt rnt}
@@ -244,10 +245,11 @@ proc ota::route {channel} {
 # stays more than 1.34 um from the MIM layer (capm.11).
 proc ota::capacitor {x y top bottom} {
     variable terminals
-    generate sky130_fd_pr__cap_mim_m3_1 $x $y w 2.6 l 2.6
+    variable cap_size
+    generate sky130_fd_pr__cap_mim_m3_1 $x $y w $cap_size l $cap_size
     lappend terminals [list caps $top [expr {$x + 1.5}] [expr {$y + 0.6}] m4]
-    lappend terminals [list caps $bottom [expr {$x + 4.2}] [expr {$y + 0.2}] m4]
-    return [expr {$x + 4.46 + 1.2}]
+    lappend terminals [list caps $bottom [expr {$x + $cap_size + 1.6}] [expr {$y + 0.2}] m4]
+    return [expr {$x + $cap_size + 1.86 + 1.2}]
 }
 
 # Draws the OTA with its lower left corner at (x, y) in um. Port labels go
@@ -261,6 +263,7 @@ proc ota::draw {x y {label_ports 1}} {
     variable channel_nets
     variable channel_base
     variable column_pitch
+    variable cap_size
     variable nets
     variable ports
     set ox $x
@@ -322,7 +325,7 @@ proc ota::draw {x y {label_ports 1}} {
             {p 80 2 8 tail ib vdd vdd}] \
         cascodes [list \
             $dummy [list custom plvt 5 1 $pair_sd $pair_gates tail] $dummy \
-            {plvt 4 1 1 vss cms etail etail} {plvt 4 1 1 ctl vcmi etail etail} \
+            {plvt 8 0.5 1 vss cms etail vdd} {plvt 8 0.5 1 ctl vcmi etail vdd} \
             {p 30 0.5 6 outp pcb srcp vdd} {p 30 0.5 6 outn pcb srcn vdd}]]
 
     set base 0
@@ -370,7 +373,7 @@ proc ota::draw {x y {label_ports 1}} {
         set cx [capacitor $cx $cap_y $top $bottom]
     }
     route caps
-    set base [expr {$cap_y + 3.0 + 6.0}]
+    set base [expr {$cap_y + $cap_size + 0.4 + 6.0}]
 
     # SWITCHES
     # Stacked at 11.1 um, the pitch that keeps their deep n-wells apart.

@@ -50,9 +50,9 @@ def test_scale_takes_each_pin_pair_to_the_shielded_total(tmp_path):
     capm_shield.scale(kit, shield, signoff, str(out))
     caps = {w[0]: capm_shield.value(w[3]) for w in (l.split() for l in out.read_text().splitlines())
             if w and w[0].startswith("C")}
-    assert caps["C10"] + caps["C11"] == pytest.approx(1e-15)   # 4 fF scaled by 1/4
-    assert caps["C12"] == pytest.approx(2e-15)                 # VSUBS is vss, ratio 1
-    assert caps["C13"] == pytest.approx(5e-15)                 # inner net left alone
+    assert caps["C10"] + caps["C11"] == pytest.approx(1e-15, rel=1e-6, abs=0)   # 4 fF scaled by 1/4
+    assert caps["C12"] == pytest.approx(2e-15, rel=1e-6, abs=0)                 # VSUBS is vss, ratio 1
+    assert caps["C13"] == pytest.approx(5e-15, rel=1e-6, abs=0)                 # inner net left alone
 
 
 def test_scale_fails_on_an_unreadable_value(tmp_path):

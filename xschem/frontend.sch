@@ -38,8 +38,12 @@ T {BALANCE, NODE B} 260 560 0 0 0.3 0.3 {}
 T {13 units match node B to node A at mid-scale,
 so the CMFB refresh noise stays common mode} 260 590 0 0 0.2 0.2 {}
 T {OUTPUT LOAD} 1600 420 0 0 0.3 0.3 {}
-T {60 units a side lower the OTA noise that both phases sample,
-which goes as kT over this load; settling keeps ample room} 1600 450 0 0 0.2 0.2 {}
+T {About 60 units a side of differential load lower the OTA noise that both
+phases sample, which goes as kT over this load. Most of it sits between the
+outputs (12 units each way round), where it doesn't load the common-mode loop.
+12 units to vss on each output take the imbalance current of the OTA in the
+non-overlap windows, where the loop is open, so the outputs move by about
+0.13 V there at ss_cold and stay inside the switches' 0.3 to 1.5 V.} 1600 450 0 0 0.2 0.2 {}
 T {cw1 to cw8: estimated wire loads} 1600 560 0 0 0.2 0.2 {}
 N -300 -170 0 -170 {lab=trim_gain}
 N 0 -170 200 -170 {lab=trim_gain}
@@ -204,8 +208,8 @@ C {devices/lab_pin.sym} 1280 460 0 1 {name=l49 lab=p2d}
 C {devices/lab_pin.sym} 1280 480 0 1 {name=l50 lab=p2db}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 430 0 0 {name=xcbal[1:13] model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 460 0 1 {name=l51 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -130 0 0 {name=xcla[59:0] model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 330 0 0 {name=xclb[59:0] model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -130 0 0 {name=xcla[11:0] model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 330 0 0 {name=xclb[11:0] model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -100 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 1700 360 0 1 {name=l53 lab=vss}
 C {devices/capa.sym} 730 430 0 0 {name=cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
@@ -229,3 +233,9 @@ C {devices/lab_wire.sym} 1080 -360 0 0 {name=l63 lab=c2a}
 C {devices/lab_wire.sym} 1080 530 0 0 {name=l64 lab=c2b}
 C {devices/lab_wire.sym} 300 -150 0 0 {name=l65 lab=crefdrv}
 C {devices/lab_wire.sym} 640 -70 0 0 {name=l66 lab=ctrimdrv}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 30 0 0 {name=xcldp[11:0] model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 30 0 0 {name=xcldn[11:0] model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 0 0 1 {name=l67 lab=outp}
+C {devices/lab_pin.sym} 2100 60 0 1 {name=l68 lab=outn}
+C {devices/lab_pin.sym} 2200 0 0 1 {name=l69 lab=outn}
+C {devices/lab_pin.sym} 2200 60 0 1 {name=l70 lab=outp}

@@ -43,21 +43,23 @@ T {Cs holds sense minus cms. Cr is charged to cmref minus vcmi in pb and placed 
 in pa, so cms equals vcmi when the sense nodes average cmref. The refresh ports carry the sense voltages in pa.
 A small amplifier turns cms into ctl, so the switched nodes sit near 0.45 V and take single NMOS switches;
 refresh and cmref switches are bootstrapped.} 2150 -1120 0 0 0.2 0.2 {}
-T {C1, C2: Cs, 15 fF, kept small
-because it loads the summing nodes} 2190 -940 0 0 0.2 0.2 {}
+T {C1, C2: Cs, 30 fF, the most that the
+noise budget gives a summing node; less
+loses the sensed signal to the wiring on cms} 2190 -940 0 0 0.2 0.2 {}
 T {x1, x2: refresh ports: the
 outputs in the front end, so
 no switch charge lands on its
 summing nodes} 2510 -150 0 0 0.2 0.2 {}
-T {C3, C4: Cr, 15 fF,
+T {C3, C4: Cr, 30 fF,
 equal to Cs} 2520 -660 0 0 0.2 0.2 {}
 T {M21, M22: below 0.55 V at
 every corner, one small NMOS} 2810 -520 0 0 0.2 0.2 {}
 T {CMFB AMPLIFIER} 2780 -1000 0 0 0.3 0.3 {}
 T {M23: tail, 2 ib, so the diode M26 is fast
 enough for the common-mode loop} 2960 -970 0 0 0.2 0.2 {}
-T {M24, M25: LVT, gates near 0.45 V; cms up
-takes current from M24, so ctl rises} 3080 -700 0 0 0.2 0.2 {}
+T {M24, M25: LVT, 8/0.5 for a gain of about 0.6
+from cms to ctl; body on vdd, so the body effect
+keeps M25 0.25 V above ctl at ff_hot} 3080 -700 0 0 0.2 0.2 {}
 T {M26: diode, M19 and M20 mirror it two to one;
 its pole sits far above the loop crossover} 2960 150 0 0 0.2 0.2 {}
 N -150 -810 80 -810 {lab=ib}
@@ -187,10 +189,6 @@ N 2990 -780 3020 -780 {lab=etail}
 N 3020 -780 3140 -780 {lab=etail}
 N 2820 -780 2820 -750 {lab=etail}
 N 3020 -780 3020 -750 {lab=etail}
-N 2820 -720 2850 -720 {lab=etail}
-N 2850 -780 2850 -720 {lab=etail}
-N 2990 -720 3020 -720 {lab=etail}
-N 2990 -780 2990 -720 {lab=etail}
 N 2750 -720 2780 -720 {lab=cms}
 N 3020 -690 3020 -10 {lab=ctl}
 N 3020 -10 3020 0 {lab=ctl}
@@ -270,8 +268,8 @@ C {devices/iopin.sym} 2150 190 0 1 {name=p7 lab=pa}
 C {devices/iopin.sym} 2150 220 0 1 {name=p8 lab=pab}
 C {devices/iopin.sym} 2150 250 0 1 {name=p9 lab=pb}
 C {devices/iopin.sym} 2150 280 0 1 {name=p10 lab=pbb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 -840 3 0 {name=C1 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 -760 3 0 {name=C2 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 -840 3 0 {name=C1 model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 -760 3 0 {name=C2 model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
 C {switch_boot.sym} 2340 -660 0 0 {name=x1}
 C {switch_boot.sym} 2340 -500 0 0 {name=x3}
 C {switch_boot.sym} 2340 -340 0 0 {name=x4}
@@ -292,8 +290,8 @@ C {devices/lab_pin.sym} 2240 -180 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 2240 -160 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 2240 -120 0 0 {name=l20 lab=pa}
 C {devices/lab_pin.sym} 2240 -100 0 0 {name=l21 lab=pab}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -580 3 0 {name=C3 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -260 3 0 {name=C4 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -580 3 0 {name=C3 model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -260 3 0 {name=C4 model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2730 -560 2 1 {name=M21 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2730 -280 0 0 {name=M22 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2710 -560 0 0 {name=l22 lab=pa}
@@ -306,11 +304,13 @@ C {devices/capa.sym} 2710 -390 0 0 {name=C12 value=2f}
 C {devices/lab_pin.sym} 2690 -660 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 2710 -360 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -870 0 0 {name=M23 L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -720 0 0 {name=M24 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 -720 0 1 {name=M25 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -720 0 0 {name=M24 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 -720 0 1 {name=M25 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 60 0 0 {name=M26 L=2 W=4.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -870 0 0 {name=l29 lab=ib}
 C {devices/lab_pin.sym} 3060 -720 0 1 {name=l30 lab=vcmi}
+C {devices/lab_pin.sym} 2820 -720 0 1 {name=l66 lab=vdd}
+C {devices/lab_pin.sym} 3020 -720 0 0 {name=l67 lab=vdd}
 C {devices/capa.sym} 3140 -750 0 0 {name=C13 value=3f}
 C {devices/lab_pin.sym} 3140 -720 0 1 {name=l31 lab=vss}
 C {devices/capa.sym} 3100 20 0 0 {name=C8 value=3f}

@@ -94,3 +94,64 @@ ss_cold, ff_hot). The CI run of commit 7fdc028 read 0.175% at ff_hot on
 that layout. Attempt 4 (scratch ``signoff sim``) reads 0.0369% at tt,
 0.0323% at ss_cold and 0.1205% at ff_hot; the row stays on the pending list
 with the figure of the last CI run.
+
+Stronger common-mode loop
+-------------------------
+
+With the common-mode loop of the failure note on the front end's
+common-mode loop (attempt 6, not kept: differential output load, 30 fF sense
+capacitors, a faster CMFB amplifier and cms drawn between the summing
+nodes), ``fe_transfer`` on the extraction reads 0.0823% at ff_hot,
+0.0266% at tt and 0.0114% at ss_cold.
+
+That loop was not built on the main branch, because with it the column
+read took about twice the CPU time (note on the front end's common-mode
+loop). Attempt 7 of that note keeps 12 of the load units on each output to
+vss and is built in this revision. ``signoff sim signoff/column.toml
+fe_transfer --corner C -j 1`` on its extraction reads 0.0212% at tt,
+0.0096% at ss_cold and 0.0816% at ff_hot, so
+the row is met at the three corners and leaves the pending list.
+
+Crossings
+---------
+
+With the loop holding, the error at ff_hot comes from high temperature,
+high supply and low MIM capacitance together: at 1.62 V with high MIM
+(ff_hot_low_supply) the same front end reads 0.0171%. The front end's gain
+is highest with low MIM, so the outputs swing furthest, and the slow process
+gives the OTA the least gain when hot. We therefore expected the worst
+crossing at slow transistors, 125 C, 1.98 V and low MIM, and ran it beside
+its neighbours with ``signoff sim ... fe_transfer --corner C -j 1`` on this
+revision's extraction (scratch corners in a copy of ``benches/blocks.toml``
+for the three last rows).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - fe_inl (% of full scale)
+     - step spread (mV)
+   * - ff, 1.98 V, 125 C, low MIM (ff_hot)
+     - 0.0816
+     - 1.73
+   * - ff, 1.62 V, 125 C, high MIM (ff_hot_low_supply)
+     - 0.0171
+     - 0.87
+   * - ss, 1.98 V, 125 C, low MIM
+     - 0.1038
+     - 1.51
+   * - ss, 1.98 V, 125 C, high MIM
+     - 0.0186
+     - 1.04
+   * - tt, 1.98 V, 125 C, low MIM
+     - 0.0839
+     - 1.57
+
+The slow, hot, high-supply crossing with low MIM misses by 0.004% of full
+scale. It is kept as the own row fe_inl_slow_hot of ``benches/blocks.toml``
+(corner ss_hot_high_supply, run by ``make crossings``) and listed in
+``signoff/pending``. CI's corners can't carry it, because a corner added to
+the column's configuration runs every row of the column there. The spread
+of the summing nodes' step is smaller there than at ff_hot, so the common
+mode is not what bends it, and we have not yet found what does. No attempt
+has been made on it.

@@ -143,3 +143,42 @@ def cm_imbalance_charge_rms(node_a_f, node_b_f, refresh_f, temp_c):
     _positive(node_a_f, "node A capacitance")
     _positive(node_b_f, "node B capacitance")
     return abs(node_a_f - node_b_f) * ktc_voltage_rms(refresh_f, temp_c)
+
+
+def chopped_sample_variance(freq_hz, density, clock_hz=design.CLOCK_HZ):
+    """Variance in V^2 of the white sample that a chopped, sampled noise leaves in band.
+
+    The noise is sampled once a clock period and its sign flips every
+    period, which moves the sampled spectrum by half the clock. What lands in
+    band is then what aliases onto fs/2, 2 B sum_k S((k + 1/2) fs) for a band
+    B, so the white sample of the same in-band power has a variance of
+    fs sum_k S((k + 1/2) fs). density is in V/sqrt(Hz); its power is linear in
+    f between points and zero above the sweep.
+    """
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq_hz.ndim != 1 or freq_hz.size < 2 or density.shape != freq_hz.shape:
+        raise ValueError("frequency and density must be vectors of one length, with 2 points or more")
+    if not (np.all(np.isfinite(freq_hz)) and np.all(np.isfinite(density))):
+        raise ValueError("frequency or density holds NaN or infinity")
+    if freq_hz[0] < 0 or np.any(np.diff(freq_hz) <= 0):
+        raise ValueError("frequency must be non-negative and strictly increasing")
+    if np.any(density < 0):
+        raise ValueError("noise density must not be negative")
+    _positive(clock_hz, "clock frequency")
+    if not freq_hz[0] <= clock_hz / 2 < freq_hz[-1]:
+        raise ValueError(f"the sweep from {freq_hz[0]:.3g} to {freq_hz[-1]:.3g} Hz does not hold half the clock")
+
+    odd_halves = (np.arange(int((freq_hz[-1] - clock_hz / 2) // clock_hz) + 1) + 0.5) * clock_hz
+    return float(clock_hz * np.sum(np.interp(odd_halves, freq_hz, density ** 2)))
+
+
+def worst(values):
+    """Key and value of the largest of named figures, such as one noise term at each pixel."""
+    if not values:
+        raise ValueError("no figures to pick the worst from")
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+            raise ValueError(f"figure {name!r} is not a finite number: {value!r}")
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]
