@@ -202,8 +202,9 @@ On the extracted front end with the common-mode loop of attempt 7,
 ``fe_transfer`` reads 0.0171% at ff_hot_low_supply. A third crossing for
 the front end, slow and hot at 1.98 V with low MIM (ss_hot_high_supply),
 reads 0.1038% and misses. It is the own row fe_inl_slow_hot, run by
-``make crossings`` and listed in ``signoff/pending`` (note on front-end
-linearity). The other blocks were not run again at the crossings.
+``make crossings`` and listed in ``signoff/pending``, with three recorded
+attempts on the OTA's cascode bias (note on front-end linearity). The other
+blocks were not run again at the crossings.
 
 Offset shortcut
 ---------------

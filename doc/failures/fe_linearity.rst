@@ -153,5 +153,88 @@ scale. It is kept as the own row fe_inl_slow_hot of ``benches/blocks.toml``
 ``signoff/pending``. CI's corners can't carry it, because a corner added to
 the column's configuration runs every row of the column there. The spread
 of the summing nodes' step is smaller there than at ff_hot, so the common
-mode is not what bends it, and we have not yet found what does. No attempt
-has been made on it.
+mode is not what bends it; the section below traces it to the NMOS stack's
+headroom and records three attempts on it.
+
+Attempts on the slow, hot crossing
+----------------------------------
+
+What bends it. A scratch copy of the crossing's deck (``fe_transfer`` at
+ss, 1.98 V, 125 C, low MIM) that also prints the OTA's inner nodes at the
+end of p2 shows side A at 0.465 V with the fold node at 0.303 V at the
+200 fF end, so the NMOS cascode M16 has 0.162 V across it, little more
+than 4kT/q (0.137 V) at 125 C. The summing nodes' difference in p2 grows
+from 21 to 131 uV per 45 mV step of the output over the last steps: the
+OTA's gain falls from about 1800 at mid-scale to about 340 at the low end
+of side A. The figure is repeatable: the same deck reads 0.1032, 0.1005
+and 0.1043% with 12, 14 and 16 cycles before the sample and 0.1017% with
+a 50 ns step.
+
+The fold nodes sit at M5's overdrive less M16's, so M5 (the NMOS cascode
+bias diode, 0.42/1.5 um) sets how the NMOS stack's headroom is shared
+between M16 and the sinks. A lower fold node gives M16 room but takes it
+from the CMFB sinks M19 and M20, and the common-mode loop then holds the
+summing nodes less well: the spread of their step grows, and with it the
+bow that the note on the front end's common-mode loop traces to the
+nodes' imbalance. The three attempts below resize M5 in scratch copies of
+the crossing's deck on this revision's extraction, with M5 changed in the
+extracted front end and in the OTA of integrator 1 (its own extracted
+parasitics dropped), each run once with ``ngspice -b``. INL in % of full
+scale, the fold node at the end of p2 and the step spread (mV) at each
+hot, high-supply, low-MIM crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - M5 (um)
+     - ss, 125 C
+     - tt, 125 C
+     - ff, 125 C (ff_hot)
+     - ss_cold
+   * - 0.42/1.5 (built)
+     - 0.1032, fold 0.30 V, 1.52
+     - 0.0802, 0.27 V, 1.57
+     - 0.0801, 0.25 V, 1.73
+     - 0.0102, 0.20 V, 0.85
+   * - 0.42/1.0 (attempt 1)
+     - 0.1049, 0.21 V, 2.01
+     - not run
+     - not run
+     - 0.0174, 0.15 V, 0.95
+   * - 0.63/1.5 (attempt 2)
+     - 0.0960, 0.21 V, 1.93
+     - not run
+     - 0.1287, 0.18 V, 3.13
+     - 0.0152, 0.15 V, 0.96
+   * - 0.47/1.5 (attempt 3)
+     - 0.0989, 0.28 V, 2.03
+     - 0.1034, 0.25 V, 2.30
+     - 0.0818, 0.23 V, 2.18
+     - not run
+   * - 0.495/1.5 (attempt 3)
+     - 0.0812, 0.26 V, 1.60
+     - 0.1126, 0.24 V, 2.41
+     - 0.0907, 0.22 V, 1.97
+     - not run
+   * - 0.52/1.5 (attempt 3)
+     - 0.0822, 0.25 V, 1.65
+     - 0.0907, 0.23 V, 1.85
+     - 0.0980, 0.22 V, 2.09
+     - 0.0211, 0.17 V, 0.84
+   * - 0.74/1.5 (attempt 3)
+     - 0.1310, 0.18 V, 2.92
+     - not run
+     - not run
+     - not run
+
+The figure does not fall steadily with the fold node, because the two
+causes trade: where the step spread rises above about 2 mV the bow from
+the common-mode loop takes over. Only the 0.52 um diode meets the three hot
+crossings on these decks, with 0.0980% at ff_hot, a sign-off corner that
+reads 0.0816% with the built cell; that would trade a miss of 0.004% at a
+crossing outside CI for a margin of 0.002% at a corner of CI, with a weaker
+common-mode loop, so it was not built. The row fe_inl_slow_hot stays listed
+with the built figure. What would give room is a common-mode loop that holds
+the summing nodes with less headroom in the CMFB sinks (the pending 1 kHz
+row of the front end's common-mode loop), or a lower floor for side A's
+NMOS stack, which the sinks' noise and area set today.

@@ -189,7 +189,7 @@ doc/             datasheet and its plots, design review table, block bench resul
 - With integrator 1's OTA counted and three pixels, the noise estimate misses at every corner (13.42 to 14.78 aF on this revision); thirteen attempts are recorded in `doc/failures/noise.rst`.
 - `switch_boot` passes 2.0 V when it closes across the 1.55 V of integrator 2's DAC short (2.0809 V at -40 C). A candidate cell reached 1.9924 V with no more charge on a floating input, but a variant of it left the front end railed at ss_cold and the candidate has not been run in a column read, so it is not built (`doc/failures/switch_boot_stress.rst`).
 - read_typical (6.66%) and zero_offset (5.50% on this revision) miss on signoff's extraction, which counts a coupling through each MIM unit's capm plate that the silicon does not have; they stand in `signoff/pending` as `tool:` rows, and the stand-in `make capm-shield` meets both at tt (2.66% and 2.08%). No MIM unit was resized against the artefact (`doc/failures/mim_top_plate.rst`).
-- fe_inl is met at the three corners with the common-mode loop of attempt 7 (0.0816% at ff_hot, where the previous loop gave 0.1205%), but misses at the crossing of slow transistors, 125 C, 1.98 V and low MIM (0.1038%), which is kept as the own row fe_inl_slow_hot of `benches/blocks.toml` and listed; what bends it there has not been found (`doc/failures/fe_linearity.rst`).
+- fe_inl is met at the three corners with the common-mode loop of attempt 7 (0.0816% at ff_hot, where the previous loop gave 0.1205%), but misses at the crossing of slow transistors, 125 C, 1.98 V and low MIM (0.1038%), which is kept as the own row fe_inl_slow_hot of `benches/blocks.toml` and listed. There the NMOS cascode at side A's low end has 0.16 V across it and the OTA's gain falls to about 340; three recorded attempts on its bias diode M5 trade that headroom against the CMFB sinks, and the one that met every hot crossing left ff_hot at 0.0980%, so it was not built (`doc/failures/fe_linearity.rst`).
 - Before the MIM fix, the 200 fF point at ss_cold locked into an alternating bit pattern that integrator 1's chopper at fs/2 turns into offset. With the fix the five read points lie off that pattern, but a pixel within a few femtofarads of a corner's zero point can still lock; no read has been made there (`doc/failures/extracted_read.rst`).
 - CI took 61.6 minutes in its last run (commit 821d815), over the 45 minutes aimed at, and this revision has not been run through CI (see Run times). The read alone needs about 260 minutes of CPU on eight cores; reaching 45 minutes needs fewer transistors switching at each clock edge, in practice a leaner bootstrapped switch, which has not been tried (note on simulation time).
 - The SNDR's stretch of 62 dB is missed at tt and ff_hot (61.87 and 58.38 dB, on the front end of 79d5272).
