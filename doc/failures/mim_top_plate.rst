@@ -134,13 +134,59 @@ corners) meets read_linearity (0.0149, 0.0578 and 0.2734%) and
 model_agreement (0.079, 0.347 and 0.154%); see the note on the extracted
 read.
 
+The stand-in on the final layout
+-------------------------------
+
+``make capm-shield`` on commit ed68291 (the circuit and layout of commit
+2f674f0: the common-mode loop of attempt 7, its output load and 30 fF CMFB
+capacitors; the MIM array of Cref, C2, Ctrim and the balance units is
+unchanged), at tt, 21 min 25 s of wall time and 97 minutes of CPU. The
+kit's extraction column is the CI run of 2f674f0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - kit's extraction
+     - capm as a shield
+   * - zero point (fF)
+     - 167.53
+     - 165.25
+   * - gain (mV/fF)
+     - 4.608
+     - 4.671
+   * - fe_inl (limit 0.1%)
+     - 0.0212%
+     - 0.0199%
+   * - zero_offset, 3 sigma of 20 samples (limit 5%)
+     - 5.50% (band from 4.48%)
+     - 2.93% (band from 0.44%)
+   * - read_typical (limit 3%)
+     - 6.70%
+     - 2.70%
+   * - read_linearity (limit 1.5%)
+     - 0.373%
+     - 0.049%
+   * - model_agreement (limit 0.5%)
+     - 0.338%
+     - 0.039%
+
+The pin-to-pin coupling from the Cref drive to the pixel falls from 3.874
+to 1.583 fF, as on 821d815. On the stand-in the read's bend at the fourth
+point that the kit's extraction shows at tt is gone (read_linearity 0.049%
+against 0.373%), so that bend comes with the artefact's couplings rather
+than with the common-mode loop; it was not traced further. zero_offset's
+band is wider than on 821d815 (0.44 to 2.93% against 1.34 to 2.08%), with
+about the same mean; the change of the CMFB pair and its capacitors is the
+likely cause and was not analysed.
+
 What stays open
 ---------------
 
 read_typical and zero_offset are judged on signoff's extraction, which
 holds the artefact, and stand in the pending list with reasons that start
 with ``tool:`` and the stand-in's figures. On the stand-in both are met,
-read_typical with little room (2.66% against 3%): what is left of each
+read_typical with little room (2.70% against 3% on the final layout): what is left of each
 unit's coupling with capm as a shield (0.32 fF with the contact strip at the
 east edge, nearer the kit's metal4 strip over the bottom-plate via, and
 0.13 fF at the west edge, by the table above) still adds to Cref. The inner nets of the

@@ -564,6 +564,88 @@ switch that joins them had not closed, with its input that close to the
 same run on the candidate gave 83.99 degrees, with a frozen state like
 that of main's cell. No other column bench was run with either cell.
 
+The candidate in the column
+---------------------------
+
+The candidate and two variants of it were drawn into the front end (Magic
+and KLayout DRC clean, LVS matched, alone and in the front end) and run in
+``fe_transfer`` on the extraction, with integrator 1's switches from the
+same schematic (``signoff sim signoff/column.toml fe_transfer --corner C
+-j 1`` in a scratch worktree).
+
+.. list-table::
+   :header-rows: 1
+
+   * - M9 (um)
+     - stress_max_v at ff_hot, -40 / 125 C (V)
+     - fe_inl tt (%)
+     - fe_inl ss_cold (%)
+     - fe_inl ff_hot (%)
+   * - 0.42/0.4 (the candidate)
+     - 1.9924 / 1.9910
+     - 111.5
+     - 3.245
+     - not run
+   * - 0.42/0.5
+     - 1.9965 / 1.9932
+     - 0.0194
+     - 0.0122
+     - 0.0837
+   * - 0.42/1 (the cell of 79d5272, built)
+     - 2.0809 / 2.0587
+     - 0.0212
+     - 0.0096
+     - 0.0816
+
+What fails. In a scratch copy of the ss_cold deck that keeps the gates of
+the front end's ten bootstrapped switches, with the candidate the gates
+of the five switches that share one clock (S2a, S2b, S4 and the CMFB's
+x1 and x2) stopped at 0.37 V in the sixth
+cycle at the 150 fF pixel instead of rising to 1.6 V, so none of them
+closed, and the outputs jumped by 0.26 V. At turn-on M9 (top plate to
+``x``, gate on the switch's gate) is on, because the gate is still low,
+and pulls ``x`` towards the boosted top plate, while M11 and M12 pull it
+down to the bottom plate. M4 conducts only once ``x`` falls, and the gate
+rises only once M4 conducts, so the turn-on is a fight of M11 and M12
+against M9 that the shorter M9 wins at slow, cold transistors. The time
+for the gate to rise from 0.2 to 1.0 V over 24 turn-ons of each switch in
+that deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - M9 (um)
+     - median (ns)
+     - slowest (ns)
+     - turn-ons that stalled, of 144
+   * - 0.42/0.4
+     - 6.2 to 13.7
+     - stalled
+     - 11
+   * - 0.42/0.45
+     - 3.3 to 8.0
+     - stalled
+     - 5
+   * - 0.42/0.5
+     - 2.2 to 3.3
+     - 10.6
+     - 0
+   * - 0.42/1 (built)
+     - 0.3
+     - 1.1
+     - 0
+
+The 0.5 um cell meets the row by 3.5 mV and turns on in every cycle run,
+but it sits one step of 0.05 um from a cell that stalls, its slowest
+turn-on is ten times the built cell's, and mismatch in M9, M11 and M12
+was not simulated. It was not built. The ``switch_stress`` row stays
+pending with the built cell's figures. What the next attempt needs is an
+``x`` that falls without a fight: M11 and M12 at W = 2 um, drawn as two
+fingers each as M7 is, so that they win against M9 at ss_cold with M9
+kept short for the stress, or an ``x`` pulled down by en alone before M9
+can turn on. That needs the layout script's joins for the split fingers,
+which were not drawn.
+
 Status on the main branch
 -------------------------
 
@@ -572,6 +654,7 @@ the bench's step (4 mV at 0.1 ns), keeps both turn-off charges no worse
 than main's cell, and keeps the on-resistance ratio within 2 at every
 corner run. It is not built. The failure of c14 shows that a cell can meet
 every switch bench and still leave the front end railed at ss_cold, and
-the candidate has not been run in a whole column read, which on this
-machine takes over an hour a corner. Main keeps the cell of commit 79d5272,
-and the row stays pending with its figures.
+in the column the candidate stalls at turn-on at tt and ss_cold, and the
+0.5 um variant that does not keeps too little margin (section above).
+Main keeps the cell of commit 79d5272, and the row stays pending with its
+figures.

@@ -21,41 +21,41 @@ The front end and modulator are designed after *A 10 Bit Interface Circuit for a
 
 ## Results
 
-This revision carries a new common-mode loop in the front end (attempt 7 of the note on the front end's common-mode loop). It was not run through CI: on the machine at hand one read gap took about 57 minutes of CPU at tt, against about 21 in the earlier CI runs, so a whole CI run would have taken about three hours. Each figure below names its run. "This revision" means scratch runs of `signoff sim signoff/column.toml BENCH --corner C` (or `signoff run signoff/frontend.toml`) on its extraction. Rows that this change can't move, or whose bench was not rerun, keep the figures of the CI run of commit 821d815 (`.ci/run` on a clean clone, 61.6 minutes, exit 0), which ended in SIGNOFF OPEN for the column and SIGNOFF PASS for `frontend.toml`. "Extracted" means the column with the drawn front end's extraction (capacitance only) and every other block from its schematic; signoff's own table calls these rows "on the schematic", because the configuration is of kind models. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and the SNDR comes from the modulator model with parameters from block runs at the same corner (`doc/model.rst`).
+Each figure below names its run. "CI run" means the run of `.ci/run` on a clean clone of commit 2f674f0 (87.2 minutes of wall time, exit 0), which ended in SIGNOFF OPEN for the column, with only the rows of `signoff/pending` open, and SIGNOFF PASS for `frontend.toml`; this revision changes documents only. "Extracted" means the column with the drawn front end's extraction (capacitance only) and every other block from its schematic; signoff's own table calls these rows "on the schematic", because the configuration is of kind models. The front end carries the common-mode loop of attempt 7 of the note on the front end's common-mode loop. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and the SNDR comes from the modulator model with parameters from block runs at the same corner (`doc/model.rst`).
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| read_typical | 3.0% FS | 6.70% | | | extracted, this revision (`make read` on a clean clone); 6.66% on the front end of 3595ac9 | missed, pending (`tool:` row: the kit's MIM extraction; 2.66% on the stand-in of 821d815) |
-| read_linearity | 1.5% FS | 0.373% | 0.0578% | 0.2734% | extracted; tt this revision (`make read`, 0.0149% on 3595ac9), ss_cold and ff_hot the CI run of 821d815, not rerun | met |
-| model_agreement | 0.5% FS | 0.338% | 0.347% | 0.154% | the same runs (0.079% at tt on 3595ac9) | met |
-| fe_phase_margin, worse phase | 55 deg | 85.22 | 83.07 | 85.77 | extracted, `frontend.toml` on this revision | met |
-| fe_inl, best-fit line | 0.1% FS | 0.0212% | 0.0096% | 0.0816% | extracted, this revision | met |
-| fe_cm_gain_1khz (own row), front end's common-mode loop in p2 | 40 dB | 32.2 dB | 32.4 dB | 30.1 dB | extracted, this revision | missed, pending |
-| fe_cm_unity_gain (own row), the same loop | 2 MHz | 3.24 MHz | 3.58 MHz | 2.67 MHz | extracted, this revision | met |
-| int1_phase_margin | 45 deg | 86.54 | 90.23 | 84.41 | extracted, this revision | met |
-| int2_phase_margin | 45 deg | 81.02 | 81.98 | 79.77 | extracted, this revision | met |
-| cm_phase_margin, worst of three OTAs | 45 deg | 49.67 | 52.03 | 49.06 | extracted, this revision (integrator 1 in p1) | met |
-| zero_offset, 3 sigma of 20 samples | 5% FS | 5.50% (band from 4.48%) | | | extracted, this revision | missed, pending (`tool:` row: the kit's MIM extraction; 2.08% on the stand-in of 821d815) |
-| supply_current at 1.8 V, 27 C | 300 uA | 221.4 uA | | | extracted, CI run of 821d815; the change moves no bias current | met |
-| noise at 125 C, estimate, worst of 133, 167 and 200 fF | 12 aF | 14.09 aF | 14.78 aF | 13.42 aF | extracted, this revision | missed, pending |
-| cm_imbalance_noise (own row), at 125 C, worst pixel | 2 aF | 0.66 aF | 1.19 aF | 1.30 aF | extracted, this revision | met |
-| int1_input_cm (own row) | 0.55 V | | 0.472 V | | extracted, this revision | met |
-| int1_tail_headroom (own row) | 0.15 V | 0.783 V | 0.414 V | 1.172 V | extracted, this revision | met |
-| switch_stress (own row), at -40 and 125 C, closing across 1.55 V and with equal sides | 2.0 V | | | 2.0809 V (-40 C), 2.0587 V (125 C) | schematic (switch alone), scratch run of the cell of 79d5272, which this revision keeps | missed, pending |
-| sndr, -6 dBFS sine in 2 kHz, decimated words | 56 dB | 61.87 dB | 63.07 dB | 59.6 dB | model; ff_hot this revision, tt and ss_cold scratch runs of `model_sndr` on the front end of 79d5272 | met; stretch of 62 dB missed at tt and ff_hot |
-| decimator_bench, mismatching words | 0 | 0 | | | RTL, driven by the model | met |
-| decimator_reset, unknown outputs | 0 | 0 | | | RTL | met |
-| decimator setup and hold slack, slow and fast with 5% derate | 0 ns | 1545.6 ns, 0.199 ns | | | routed | met |
-| decimator routing and antenna violations | 0 | 0 | | | routed | met |
-| drc, lvs and pex of the drawn front end (`frontend.toml`) | 0 errors, match | pass, 59269 um2, 2304 fF of wiring | | | layout, this revision | met |
+| read_typical | 3.0% FS | 6.70% | | | extracted, CI run | missed, pending (`tool:` row: the kit's MIM extraction; 2.70% on the stand-in, `make capm-shield` on commit ed68291) |
+| read_linearity | 1.5% FS | 0.373% | 0.0752% | 0.4052% | extracted, CI run | met |
+| model_agreement | 0.5% FS | 0.338% | 0.208% | 0.324% | extracted, CI run | met |
+| fe_phase_margin, worse phase | 55 deg | 85.22 | 83.07 | 85.77 | extracted, CI run | met |
+| fe_inl, best-fit line | 0.1% FS | 0.0212% | 0.0096% | 0.0816% | extracted, CI run | met |
+| fe_cm_gain_1khz (own row), front end's common-mode loop in p2 | 40 dB | 32.2 dB | 32.4 dB | 30.1 dB | extracted, CI run | missed, pending |
+| fe_cm_unity_gain (own row), the same loop | 2 MHz | 3.24 MHz | 3.58 MHz | 2.67 MHz | extracted, CI run | met |
+| int1_phase_margin | 45 deg | 86.54 | 90.23 | 84.41 | extracted, CI run | met |
+| int2_phase_margin | 45 deg | 81.02 | 81.98 | 79.77 | extracted, CI run | met |
+| cm_phase_margin, worst of three OTAs | 45 deg | 49.67 | 52.03 | 49.06 | extracted, CI run (integrator 1 in p1) | met |
+| zero_offset, 3 sigma of 20 samples | 5% FS | 5.50% (band from 4.48%) | | | extracted, CI run | missed, pending (`tool:` row: the kit's MIM extraction; 2.93% on the stand-in, `make capm-shield` on commit ed68291) |
+| supply_current at 1.8 V, 27 C | 300 uA | 221.4 uA | | | extracted, CI run | met |
+| noise at 125 C, estimate, worst of 133, 167 and 200 fF | 12 aF | 14.09 aF | 14.78 aF | 13.42 aF | extracted, CI run | missed, pending |
+| cm_imbalance_noise (own row), at 125 C, worst pixel | 2 aF | 0.66 aF | 1.19 aF | 1.30 aF | extracted, CI run | met |
+| int1_input_cm (own row) | 0.55 V | | 0.472 V | | extracted, CI run | met |
+| int1_tail_headroom (own row) | 0.15 V | 0.783 V | 0.414 V | 1.172 V | extracted, CI run | met |
+| switch_stress (own row), at -40 and 125 C, closing across 1.55 V and with equal sides | 2.0 V | | | 2.0809 V (-40 C), 2.0587 V (125 C) | schematic (switch alone), CI run | missed, pending |
+| sndr, -6 dBFS sine in 2 kHz, decimated words | 56 dB | 62.17 dB | 63.07 dB | 59.6 dB | model, CI run | met; stretch of 62 dB missed at ff_hot |
+| decimator_bench, mismatching words | 0 | 0 | | | RTL, driven by the model, CI run | met |
+| decimator_reset, unknown outputs | 0 | 0 | | | RTL, CI run | met |
+| decimator setup and hold slack, slow and fast with 5% derate | 0 ns | 1545.6 ns, 0.199 ns | | | routed, CI run | met |
+| decimator routing and antenna violations | 0 | 0 | | | routed, CI run | met |
+| drc, lvs and pex of the drawn front end (`frontend.toml`) | 0 errors, match | pass, 59269 um2, 2304 fF of wiring | | | layout, CI run | met |
 
-The read's deviation from the expected density is judged at tt alone. At ss_cold and ff_hot it reads 47.8% and 43.0% (CI run of 821d815), because the MIM reference moves with the corner while the pixel does not, and that offset and gain are trimmed at system level. In that run `int2_dac_polarity` was caught by sndr (-7.75 to -12.52 dB), `decimator_width` by the decimator's bench (2 mismatching words) and `c2b_unit_on_vss` by LVS of the drawn front end, which `frontend.toml` caught again on this revision. `c2_phases_swapped`, a slip in the layout script, drove fe_inl to 16.2, 57.0 and 3.65% (tt, ss_cold, ff_hot) on this revision, in a run of `signoff run signoff/column.toml --only faults` that was stopped while its clean copy ran the read, so signoff's verdict on the fault was not seen. With fe_inl met without the fault at every corner, the fault leaves the pending list.
+The read's deviation from the expected density is judged at tt alone. At ss_cold and ff_hot it reads 47.8% and 43.3% (CI run), because the MIM reference moves with the corner while the pixel does not, and that offset and gain are trimmed at system level. In the CI run `int2_dac_polarity` was caught by sndr (-14.24 to -10.03 dB), `decimator_width` by the decimator's bench (2 mismatching words), `c2_phases_swapped`, a slip in the layout script, by fe_inl (3.65 to 57.03%, the worst at ss_cold), and `c2b_unit_on_vss` by LVS of the drawn front end in `frontend.toml`.
 
-read_typical and zero_offset miss on signoff's extraction because the kit's Magic deck orders the MIM plane above metal5, so it couples every MIM unit's top-plate metal4 to its bottom plate through the capm plate that shields them in silicon. That adds to Cref against the external pixel. `make capm-shield` is the stand-in: the same layout extracted with a run-time copy of the deck whose plane order puts capm between metal3 and metal4, then the same benches at tt. In scratch runs of 821d815 it gives a zero point of 165.28 fF (schematic 164.0), read_typical 2.66% and zero_offset 2.08% at 3 sigma (`doc/failures/mim_top_plate.rst`). It was not rerun on this revision's layout, whose MIM array of Cref, C2, Ctrim and the balance units is unchanged; the output load and the CMFB capacitors changed.
+read_typical and zero_offset miss on signoff's extraction because the kit's Magic deck orders the MIM plane above metal5, so it couples every MIM unit's top-plate metal4 to its bottom plate through the capm plate that shields them in silicon. That adds to Cref against the external pixel. `make capm-shield` is the stand-in: the same layout extracted with a run-time copy of the deck whose plane order puts capm between metal3 and metal4, then the same benches at tt. On commit ed68291 (this revision's circuit and layout) it gives a zero point of 165.25 fF (167.53 fF on the kit's extraction, 164.0 fF on the schematic), read_typical 2.70%, read_linearity 0.049%, model_agreement 0.039% and zero_offset 2.93% at 3 sigma (band from 0.44%), in 21 min 25 s of wall time and 97 minutes of CPU (`doc/failures/mim_top_plate.rst`).
 
 On the schematic front end, in the CI run of commit 89ec539, the rows that the extraction misses read: read_typical 0.618%, fe_inl 0.0119, 0.0288 and 0.0827%, zero_offset 0.849% and noise 11.75, 12.46 and 11.19 aF.
 
-Front-end figures from `fe_transfer` on this revision (extracted), with the spread of the summing nodes' step over the nine pixel values before the change (scratch runs of 79d5272):
+Front-end figures from `fe_transfer` in the CI run (extracted), with the spread of the summing nodes' step over the nine pixel values before the common-mode loop of attempt 7 (scratch runs of 79d5272):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -74,7 +74,7 @@ Block benches, from `make blocks` and scratch `signoff sim` runs at the crossing
 |---|---|---|---|---|
 | switch_ron | on-resistance ratio from 0.3 to 1.5 V at ss_cold | 2 | 1.19 (378 to 450 ohm) | scratch run recorded in f939150 |
 | switch_ron | the same at ss_cold_cap_low | 2 | 1.40 (439 to 614 ohm) | scratch run of 0d6a977 |
-| switch_stress | largest device voltage over a cycle at ff_hot, -40 and 125 C, closing across 1.55 V and with equal sides | 2.0 V | 2.0809 V (-40 C), 2.0587 V (125 C), missed | scratch run of this revision's bench on the cell of 79d5272 |
+| switch_stress | largest device voltage over a cycle at ff_hot, -40 and 125 C, closing across 1.55 V and with equal sides | 2.0 V | 2.0809 V (-40 C), 2.0587 V (125 C), missed | CI run (cell of 79d5272) |
 | switch_closing | largest voltage that a switch_boot of the column closes across | | 1.52 V at ff_hot (integrator 2's DAC short) | scratch run recorded in d48838a |
 | clockgen_timing | non-overlap and delay at ff_hot | 5 ns, 2 ns | 21.7 ns, 5.4 ns | `make blocks` recorded in e940a85 |
 | comparator_resolve | 1 mV decision at ss_cold | 100 ns | 7.7 ns, no wrong decision | `make blocks` recorded in e940a85 |
@@ -94,11 +94,11 @@ Block benches, from `make blocks` and scratch `signoff sim` runs at the crossing
 | commit ddd72e3 | the same (landing run) | | | 78.3 min |
 | commit 821d815 | the same, MIM units with 15% contact strips | 3093 s | 594 s | 61.6 min, SIGNOFF OPEN |
 | the stronger common-mode loop merged, not kept | the same, with the common-mode loop change and the resized switch | | | stopped after 53 min, with the five ss_cold gaps still running at 23 to 50 min of CPU each |
-| this revision | not run | | | |
+| commit 2f674f0 | the same, common-mode loop of attempt 7 | 4616 s | 604 s | 87.2 min, SIGNOFF OPEN; scratch simulations of 130 to 150 CPU-minutes shared the machine |
 
-CI misses the 45 minutes that we aim at, and stays under the 90 minutes that the column's read allows; the last landed run took 63.8 minutes of wall time and about 402 minutes of CPU (commit 79d5272), and this revision's circuit is the same, with a longer `fe_noise` (about 9 CPU-minutes a corner) and `switch_stress` (about 5 CPU-minutes a temperature). One gap of the read takes about 10.5 minutes of CPU at tt and ff_hot and 18.5 at ss_cold on an idle core, so the fifteen gaps need about 200 minutes of CPU and the other benches about 100 more. Eight busy cores run each simulation about 1.3 times slower than one (a 30-cycle copy of a gap took 64 s alone and 79 to 92 s with eight copies at once), and more simulations than cores slow them further: with fifteen gaps at once each tt gap took about 21 minutes of CPU. In the run of d76e499 the ss_cold gaps, the longest, happened to take their slots last, so the read ended with four ss_cold gaps alone; in the run of 89ec539 they ran earlier. The run of 7fdc028 was the first on the extracted front end, which costs about a third more CPU in each gap (a 40-cycle copy of a tt gap: 74297 Newton iterations and 141 s against 70002 and 105 s), and it added the model's block runs and `frontend.toml`; by the elapsed times seen during the run, tt and ss_cold gaps took 20 to 30 minutes each. The run of 821d815 took 61.6 minutes with the same scheduling; by the CPU each gap needs on an idle core (about 14 minutes at tt and ff_hot and 24 at ss_cold with the extracted front end), the read alone is about 260 minutes of CPU and the other benches about 100 more, so eight cores can't finish it in 45 minutes. Gear integration (twice the timepoints) was tried and rejected; merging the extraction's parallel fingers saved about 15% in a scratch netlist but would replace signoff's extraction, and was not taken. The analysis is in the note on simulation time (`doc/failures/simulation_time.rst`).
+CI misses the 45 minutes that we aim at, and stays under the 90 minutes that the column's read allows; the last landed run before this revision took 63.8 minutes of wall time and about 402 minutes of CPU (commit 79d5272), and the bench changes since add a longer `fe_noise` (about 9 CPU-minutes a corner) and `switch_stress` (about 5 CPU-minutes a temperature). One gap of the read takes about 10.5 minutes of CPU at tt and ff_hot and 18.5 at ss_cold on an idle core, so the fifteen gaps need about 200 minutes of CPU and the other benches about 100 more. Eight busy cores run each simulation about 1.3 times slower than one (a 30-cycle copy of a gap took 64 s alone and 79 to 92 s with eight copies at once), and more simulations than cores slow them further: with fifteen gaps at once each tt gap took about 21 minutes of CPU. In the run of d76e499 the ss_cold gaps, the longest, happened to take their slots last, so the read ended with four ss_cold gaps alone; in the run of 89ec539 they ran earlier. The run of 7fdc028 was the first on the extracted front end, which costs about a third more CPU in each gap (a 40-cycle copy of a tt gap: 74297 Newton iterations and 141 s against 70002 and 105 s), and it added the model's block runs and `frontend.toml`; by the elapsed times seen during the run, tt and ss_cold gaps took 20 to 30 minutes each. The run of 821d815 took 61.6 minutes with the same scheduling; by the CPU each gap needs on an idle core (about 14 minutes at tt and ff_hot and 24 at ss_cold with the extracted front end), the read alone is about 260 minutes of CPU and the other benches about 100 more, so eight cores can't finish it in 45 minutes. Gear integration (twice the timepoints) was tried and rejected; merging the extraction's parallel fingers saved about 15% in a scratch netlist but would replace signoff's extraction, and was not taken. The analysis is in the note on simulation time (`doc/failures/simulation_time.rst`).
 
-This revision was not run through CI. The machine at hand runs the column's simulations about 2.5 times slower than the one of the CI runs above: `make read` on a clean clone of commit 3595ac9 took 68 min 12 s of wall time and 286 minutes of CPU, about 57 minutes a gap at tt, while two other jobs held about four of its eight cores, against about 21 minutes a gap with fifteen gaps at once in the CI run of 728856e. The front end of this revision takes less CPU in a read than that of 3595ac9 (508 s against 563 s for a 40-cycle copy of an ss_cold gap, run side by side; note on the front end's common-mode loop), so its CI run should take no longer than that of 79d5272 on the machine of those runs.
+The run of 2f674f0 is the first on the common-mode loop of attempt 7. While its spec checks ran, the machine also ran the scratch decks of the attempts on fe_inl_slow_hot and of the switch candidate (about 130 to 150 minutes of CPU, on one to six cores beside the run's own eight jobs), so its 87.2 minutes are an upper bound; its CPU time was not measured. On the slower machine of the session before, `make read` on a clean clone of commit 3595ac9 took 68 min 12 s of wall time and 286 minutes of CPU, about 57 minutes a gap at tt, while two other jobs held about four of its eight cores.
 
 Wall and CPU time of each bench at one corner, measured with `signoff sim signoff/column.toml BENCH --corner C`, one bench at a time:
 
@@ -185,12 +185,12 @@ doc/             datasheet and its plots, design review table, block bench resul
 
 ## Open items
 
-- The front end's common-mode loop misses fe_cm_gain_1khz in p2 (30.1 to 32.4 dB at 1 kHz against 40 dB) and meets fe_cm_unity_gain (2.67 to 3.58 MHz). This revision carries attempt 7 of `doc/failures/fe_cm_loop.rst`: 24 load units between the outputs and 12 from each output to vss, 30 fF sense capacitors and an 8/0.5 um CMFB pair. Its read at tt (`make read`) meets read_linearity and model_agreement, at 0.373% and 0.338% against 0.0149% and 0.079% on the previous front end, because the transistors bend at the fourth read point; that was not traced, and the reads at ss_cold and ff_hot were not run (review findings 25 and 31). Seven attempts are recorded; the bench's probe caps the figure at 1 kHz by the couplings onto cms that it can't break.
-- With integrator 1's OTA counted and three pixels, the noise estimate misses at every corner (13.42 to 14.78 aF on this revision); thirteen attempts are recorded in `doc/failures/noise.rst`.
-- `switch_boot` passes 2.0 V when it closes across the 1.55 V of integrator 2's DAC short (2.0809 V at -40 C). A candidate cell reached 1.9924 V with no more charge on a floating input, but a variant of it left the front end railed at ss_cold and the candidate has not been run in a column read, so it is not built (`doc/failures/switch_boot_stress.rst`).
-- read_typical (6.66%) and zero_offset (5.50% on this revision) miss on signoff's extraction, which counts a coupling through each MIM unit's capm plate that the silicon does not have; they stand in `signoff/pending` as `tool:` rows, and the stand-in `make capm-shield` meets both at tt (2.66% and 2.08%). No MIM unit was resized against the artefact (`doc/failures/mim_top_plate.rst`).
+- The front end's common-mode loop misses fe_cm_gain_1khz in p2 (30.1 to 32.4 dB at 1 kHz against 40 dB) and meets fe_cm_unity_gain (2.67 to 3.58 MHz). This revision carries attempt 7 of `doc/failures/fe_cm_loop.rst`: 24 load units between the outputs and 12 from each output to vss, 30 fF sense capacitors and an 8/0.5 um CMFB pair. Its reads in the CI run meet read_linearity and model_agreement at every corner (0.373, 0.075 and 0.405%; 0.338, 0.208 and 0.324%), with less room than the previous front end had at tt (0.0149% and 0.079%), because the transistors' read bends at one point, the fourth at tt and the second at ff_hot. On the extraction with capm as a shield the tt read is straight (0.049%, `make capm-shield`), so the bend comes with the kit's MIM couplings; it was not traced further (review findings 25 and 31). Seven attempts are recorded; the bench's probe caps the figure at 1 kHz by the couplings onto cms that it can't break.
+- With integrator 1's OTA counted and three pixels, the noise estimate misses at every corner (13.42 to 14.78 aF in the CI run); thirteen attempts are recorded in `doc/failures/noise.rst`.
+- `switch_boot` passes 2.0 V when it closes across the 1.55 V of integrator 2's DAC short (2.0809 V at -40 C, CI run). A candidate cell reached 1.9924 V, but drawn into the front end it stalled at turn-on at tt and ss_cold, because its short M9 wins the fight against M11 and M12 that pulls the gate driver's node down; a variant with M9 at 0.5 um meets the row (1.9965 V) and fe_inl at the three corners, but turns on ten times slower than the built cell at ss_cold, one step from a stall, so it was not built (`doc/failures/switch_boot_stress.rst`).
+- read_typical (6.70%) and zero_offset (5.50%, CI run) miss on signoff's extraction, which counts a coupling through each MIM unit's capm plate that the silicon does not have; they stand in `signoff/pending` as `tool:` rows, and the stand-in `make capm-shield` meets both at tt (2.70% and 2.93% on commit ed68291). No MIM unit was resized against the artefact (`doc/failures/mim_top_plate.rst`).
 - fe_inl is met at the three corners with the common-mode loop of attempt 7 (0.0816% at ff_hot, where the previous loop gave 0.1205%), but misses at the crossing of slow transistors, 125 C, 1.98 V and low MIM (0.1038%), which is kept as the own row fe_inl_slow_hot of `benches/blocks.toml` and listed. There the NMOS cascode at side A's low end has 0.16 V across it and the OTA's gain falls to about 340; three recorded attempts on its bias diode M5 trade that headroom against the CMFB sinks, and the one that met every hot crossing left ff_hot at 0.0980%, so it was not built (`doc/failures/fe_linearity.rst`).
 - Before the MIM fix, the 200 fF point at ss_cold locked into an alternating bit pattern that integrator 1's chopper at fs/2 turns into offset. With the fix the five read points lie off that pattern, but a pixel within a few femtofarads of a corner's zero point can still lock; no read has been made there (`doc/failures/extracted_read.rst`).
-- CI took 61.6 minutes in its last run (commit 821d815), over the 45 minutes aimed at, and this revision has not been run through CI (see Run times). The read alone needs about 260 minutes of CPU on eight cores; reaching 45 minutes needs fewer transistors switching at each clock edge, in practice a leaner bootstrapped switch, which has not been tried (note on simulation time).
-- The SNDR's stretch of 62 dB is missed at tt and ff_hot (61.87 and 58.38 dB, on the front end of 79d5272).
+- CI took 87.2 minutes in its last run (commit 2f674f0), over the 45 minutes aimed at and close to the 90 minutes that the issue allows, on a machine that also ran 130 to 150 minutes of CPU of scratch simulations beside it (see Run times). The read alone needs about 260 minutes of CPU on eight cores; reaching 45 minutes needs fewer transistors switching at each clock edge, in practice a leaner bootstrapped switch, which has not been tried (note on simulation time).
+- The SNDR's stretch of 62 dB is missed at ff_hot (59.6 dB; 62.17 dB at tt and 63.07 dB at ss_cold, CI run).
 - At ss_cold both integrators' outputs part during the reset (70 mV on integrator 1 after three cycles, 130 mV after eight), where at tt they stay together. It was seen in the model's block runs and not looked into (`doc/model.rst`).

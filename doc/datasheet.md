@@ -49,33 +49,33 @@ With `trim_gain` tied to `vrefp` and `trim_offset` to `vcm`, the read is ratiome
 
 Corners: tt is 1.8 V and 27 C; ss_cold is 1.62 V and -40 C with resistors and capacitors high; ff_hot is 1.98 V and 125 C with both low. Noise rows are at 125 C. The source column says whether a figure comes from the schematic (transistors with estimated wire loads), the extracted layout or the model.
 
-The front end's rows come from scratch runs (`signoff sim`, `signoff run signoff/frontend.toml`) on the extraction of this revision, whose common-mode loop is new. The read at tt and the SNDR at ff_hot were rerun on this revision; the other read, supply and SNDR figures come from the CI run of commit 821d815 and scratch runs on the front end of commit 79d5272. Rows marked "missed" stand in the project's pending list.
+Every figure comes from the CI run of commit 2f674f0 (`.ci/run` on a clean clone), whose circuit and layout this revision keeps, except the stand-in figures with capm as a shield (`make capm-shield` on commit ed68291). Rows marked "missed" stand in the project's pending list.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | supply | | 1.8 V | 1.62 V | 1.98 V | |
-| supply current, converting | 300 uA at tt | 221.4 uA | | | extracted, front end of 79d5272 |
-| read deviation from the expected density, no fit | 3% FS at tt | 6.70% (missed; 2.66% with capm as a shield, scratch run of 821d815) | 47.8% | 43.0% | extracted; ss_cold and ff_hot on the front end of 79d5272 |
-| read linearity, end-point fit | 1.5% FS | 0.373% | 0.058% | 0.273% | extracted; ss_cold and ff_hot on the front end of 79d5272 |
+| supply current, converting | 300 uA at tt | 221.4 uA | | | extracted |
+| read deviation from the expected density, no fit | 3% FS at tt | 6.70% (missed; 2.70% with capm as a shield) | 47.8% | 43.3% | extracted |
+| read linearity, end-point fit | 1.5% FS | 0.373% | 0.075% | 0.405% | extracted |
 | front-end linearity, best-fit line | 0.1% FS | 0.021% | 0.010% | 0.082% | extracted |
 | front-end gain | | 4.61 mV/fF | 3.97 mV/fF | 5.38 mV/fF | extracted |
 | front-end zero point | | 167.5 fF | 195.1 fF | 142.7 fF | extracted |
-| zero-scale offset, 20 samples | 5% FS at 3 sigma | 5.50% (missed; 2.08% with capm as a shield, scratch run of 821d815) | | | extracted |
+| zero-scale offset, 20 samples | 5% FS at 3 sigma | 5.50% (missed; 2.93% with capm as a shield) | | | extracted |
 | input-referred noise at 125 C, 2 kHz band, estimate, worst of 133, 167 and 200 fF | 12 aF rms | 14.09 aF (missed) | 14.78 aF (missed) | 13.42 aF (missed) | extracted |
-| SNDR, -6 dBFS sine near 250 Hz, 2 kHz band | 56 dB | 61.9 dB | 63.1 dB | 59.6 dB | model; tt and ss_cold on the front end of 79d5272 |
+| SNDR, -6 dBFS sine near 250 Hz, 2 kHz band | 56 dB | 62.2 dB | 63.1 dB | 59.6 dB | model |
 | front-end loop phase margin | 55 deg | 85.2 | 83.1 | 85.8 | extracted |
 | integrator 1, 2 phase margin | 45 deg | 86.5, 81.0 | 90.2, 82.0 | 84.4, 79.8 | extracted |
 | common-mode loops, worst phase margin | 45 deg | 49.7 | 52.0 | 49.1 | extracted |
 | front end's common-mode loop in p2, gain at 1 kHz and unity gain | 40 dB, 2 MHz | 32.2 dB (missed), 3.24 MHz | 32.4 dB (missed), 3.58 MHz | 30.1 dB (missed), 2.67 MHz | extracted |
-| largest device voltage in switch_boot, closing across 1.55 V, -40 and 125 C | 2.0 V | | | 2.081 V, 2.059 V (missed) | schematic, scratch run |
+| largest device voltage in switch_boot, closing across 1.55 V, -40 and 125 C | 2.0 V | | | 2.081 V, 2.059 V (missed) | schematic |
 | decimator setup, hold slack (slow and fast, 5% derate) | 0 ns | 1545.6 ns, 0.199 ns | | | routed |
-| drawn front end | | 338.6 x 175.0 um, 2304 fF of extracted wiring | | | layout |
+| drawn front end | | 338.6 x 175.0 um (59269 um2), 2304 fF of extracted wiring | | | layout |
 
 The read's deviation at ss_cold and ff_hot is judged at tt only, since the MIM reference moves with the corner and the pixel does not; the trim pins take it out at system level.
 
 ## Curves
 
-The column's transfer at the five read points, and the front end's residual from its best-fit line over nine pixel values, both on the extracted front end (`make figures RUN=` the run folder of the CI run of commit 821d815, whose front end had the previous common-mode loop):
+The column's transfer at the five read points, and the front end's residual from its best-fit line over nine pixel values, both on the extracted front end (`make figures RUN=` the run folder of the CI run of commit 2f674f0):
 
 ![transfer](transfer.png)
 
