@@ -223,13 +223,10 @@ xsources vrefp vrefn vcmi vcm trim_gain trim_offset ibias clk rst bench_sources
 {blocks(fixture, parents, pixel)}"""
 
 
-def transient_state(folder, env, fixture, phase, parents, pixel=CPIX, release=None):
-    """Node voltages of the clocked blocks at the freeze instant of a phase."""
-    stop = freeze_time(phase)
-    deck = f"""* {fixture} transient up to the {phase} freeze instant
-{transient_head(env, fixture, parents, pixel, release)}
-
-.tran 10n {stop} {stop - 4e-9} 20n
+def state_deck(title, body):
+    """A transient deck that writes its saved points to state.raw."""
+    return f"""* {title}
+{body}
 .control
 set filetype=ascii
 run
@@ -237,6 +234,14 @@ write state.raw
 .endc
 .end
 """
+
+
+def transient_state(folder, env, fixture, phase, parents, pixel=CPIX, release=None):
+    """Node voltages of the clocked blocks at the freeze instant of a phase."""
+    stop = freeze_time(phase)
+    deck = state_deck(f"{fixture} transient up to the {phase} freeze instant", f"""{transient_head(env, fixture, parents, pixel, release)}
+
+.tran 10n {stop} {stop - 4e-9} 20n""")
     run(folder, "state", deck)
     return read_last_point(folder / "state.raw")
 
@@ -248,19 +253,11 @@ def transient_states(folder, env, fixture, parents, pixel=CPIX, release=None):
     instant, where a breakpoint source places a time point exactly.
     """
     first, last = freeze_time("p1"), freeze_time("p2")
-    deck = f"""* {fixture} transient up to the p1 and p2 freeze instants
-{transient_head(env, fixture, parents, pixel, release)}
+    deck = state_deck(f"{fixture} transient up to the p1 and p2 freeze instants", f"""{transient_head(env, fixture, parents, pixel, release)}
 vbreak breakpoint 0 pwl(0 0 {first} 0 {first + 1e-9} 1)
 rbreak breakpoint 0 1meg
 
-.tran 10n {last} {first - 4e-9} 20n
-.control
-set filetype=ascii
-run
-write state.raw
-.endc
-.end
-"""
+.tran 10n {last} {first - 4e-9} 20n""")
     run(folder, "state", deck)
     try:
         names, table = ngspice.read_raw(folder / "state.raw")
