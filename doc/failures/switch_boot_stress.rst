@@ -635,10 +635,17 @@ that deck:
      - 1.1
      - 0
 
-The 0.5 um cell meets the row by 3.5 mV and turns on in every cycle run,
-but it sits one step of 0.05 um from a cell that stalls, its slowest
-turn-on is ten times the built cell's, and mismatch in M9, M11 and M12
-was not simulated. It was not built. The ``switch_stress`` row stays
+The 0.5 um cell meets the row by 3.5 mV and turns on in every cycle of
+that deck, but it sits one step of 0.05 um from a cell that stalls and its
+slowest turn-on is ten times the built cell's. The whole read at ss_cold
+on it (``signoff sim signoff/column.toml column_read --corner ss_cold -j
+5`` in the scratch worktree, 15 min 6 s of wall time and 77 minutes of
+CPU) misses: the middle gap reads a density of 0.3616 against 0.3875 for
+the built cell in the CI run of commit 2f674f0 and 0.3875 for the model,
+so read_linearity reads 9.64% and model_agreement 9.97%, and integrator
+1 swings 0.35 V against 0.24 V. The other four gaps agree with the built
+cell within 0.004. A stall somewhere in that gap's 255 cycles is the
+likely cause; the gap's waveforms were not kept. It was not built. The ``switch_stress`` row stays
 pending with the built cell's figures. What the next attempt needs is an
 ``x`` that falls without a fight: M11 and M12 at W = 2 um, drawn as two
 fingers each as M7 is, so that they win against M9 at ss_cold with M9

@@ -187,7 +187,7 @@ doc/             datasheet and its plots, design review table, block bench resul
 
 - The front end's common-mode loop misses fe_cm_gain_1khz in p2 (30.1 to 32.4 dB at 1 kHz against 40 dB) and meets fe_cm_unity_gain (2.67 to 3.58 MHz). This revision carries attempt 7 of `doc/failures/fe_cm_loop.rst`: 24 load units between the outputs and 12 from each output to vss, 30 fF sense capacitors and an 8/0.5 um CMFB pair. Its reads in the CI run meet read_linearity and model_agreement at every corner (0.373, 0.075 and 0.405%; 0.338, 0.208 and 0.324%), with less room than the previous front end had at tt (0.0149% and 0.079%), because the transistors' read bends at one point, the fourth at tt and the second at ff_hot. On the extraction with capm as a shield the tt read is straight (0.049%, `make capm-shield`), so the bend comes with the kit's MIM couplings; it was not traced further (review findings 25 and 31). Seven attempts are recorded; the bench's probe caps the figure at 1 kHz by the couplings onto cms that it can't break.
 - With integrator 1's OTA counted and three pixels, the noise estimate misses at every corner (13.42 to 14.78 aF in the CI run); thirteen attempts are recorded in `doc/failures/noise.rst`.
-- `switch_boot` passes 2.0 V when it closes across the 1.55 V of integrator 2's DAC short (2.0809 V at -40 C, CI run). A candidate cell reached 1.9924 V, but drawn into the front end it stalled at turn-on at tt and ss_cold, because its short M9 wins the fight against M11 and M12 that pulls the gate driver's node down; a variant with M9 at 0.5 um meets the row (1.9965 V) and fe_inl at the three corners, but turns on ten times slower than the built cell at ss_cold, one step from a stall, so it was not built (`doc/failures/switch_boot_stress.rst`).
+- `switch_boot` passes 2.0 V when it closes across the 1.55 V of integrator 2's DAC short (2.0809 V at -40 C, CI run). A candidate cell reached 1.9924 V, but drawn into the front end it stalled at turn-on at tt and ss_cold, because its short M9 wins the fight against M11 and M12 that pulls the gate driver's node down; a variant with M9 at 0.5 um meets the row (1.9965 V) and fe_inl at the three corners, but turns on ten times slower than the built cell at ss_cold and misses the whole read there (read_linearity 9.64%, model_agreement 9.97%, scratch run), so it was not built (`doc/failures/switch_boot_stress.rst`).
 - read_typical (6.70%) and zero_offset (5.50%, CI run) miss on signoff's extraction, which counts a coupling through each MIM unit's capm plate that the silicon does not have; they stand in `signoff/pending` as `tool:` rows, and the stand-in `make capm-shield` meets both at tt (2.70% and 2.93% on commit ed68291). No MIM unit was resized against the artefact (`doc/failures/mim_top_plate.rst`).
 - fe_inl is met at the three corners with the common-mode loop of attempt 7 (0.0816% at ff_hot, where the previous loop gave 0.1205%), but misses at the crossing of slow transistors, 125 C, 1.98 V and low MIM (0.1038%), which is kept as the own row fe_inl_slow_hot of `benches/blocks.toml` and listed. There the NMOS cascode at side A's low end has 0.16 V across it and the OTA's gain falls to about 340; three recorded attempts on its bias diode M5 trade that headroom against the CMFB sinks, and the one that met every hot crossing left ff_hot at 0.0980%, so it was not built (`doc/failures/fe_linearity.rst`).
 - Before the MIM fix, the 200 fF point at ss_cold locked into an alternating bit pattern that integrator 1's chopper at fs/2 turns into offset. With the fix the five read points lie off that pattern, but a pixel within a few femtofarads of a corner's zero point can still lock; no read has been made there (`doc/failures/extracted_read.rst`).
