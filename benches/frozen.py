@@ -270,11 +270,7 @@ rbreak breakpoint 0 1meg
     nearest = int(abs(time - first).argmin())
     if abs(time[nearest] - first) > 1e-11:
         raise RuntimeError(f"{folder}/state.raw has no point at the p1 instant, {first:.9g} s")
-    states = {}
-    for phase, row in (("p1", table[nearest]), ("p2", table[-1])):
-        states[phase] = {re.sub(r"^v\((.*)\)$", r"\1", name): float(value)
-                         for (name, kind), value in zip(names, row) if kind == "voltage"}
-    return states
+    return {phase: ngspice.point_values(names, row)[0] for phase, row in (("p1", table[nearest]), ("p2", table[-1]))}
 
 
 def read_last_point(path):

@@ -187,8 +187,13 @@ def read_raw_point(path, point=-1):
     names, table = read_raw(path)
     if not -len(table) <= point < len(table):
         raise ValueError(f"{path}: no point {point} among {len(table)}")
+    return point_values(names, table[point])
+
+
+def point_values(names, row):
+    """Voltages and currents of one row of a rawfile's table, keyed as read_raw_point keys them."""
     voltages, currents = {}, {}
-    for (name, kind), value in zip(names, table[point]):
+    for (name, kind), value in zip(names, row):
         if kind == "voltage":
             voltages[re.sub(r"^v\((.*)\)$", r"\1", name)] = float(value)
         elif kind == "current":
