@@ -21,7 +21,7 @@ The front end and modulator are designed after *A 10 Bit Interface Circuit for a
 
 ## Results
 
-Each figure below names its run. "CI run" means the run of `.ci/run` on a clean clone of commit 2f674f0 (87.2 minutes of wall time, exit 0), which ended in SIGNOFF OPEN for the column, with only the rows of `signoff/pending` open, and SIGNOFF PASS for `frontend.toml`. A second run on a clean clone of commit 367be7f, which adds documents and a refactor of `benches/frozen.py` that writes the same decks, gave every figure of the column's table unchanged and the same verdicts, in 56.4 minutes of wall time and 367 minutes of CPU on an otherwise idle machine; this revision changes documents only after it. "Extracted" means the column with the drawn front end's extraction (capacitance only) and every other block from its schematic; signoff's own table calls these rows "on the schematic", because the configuration is of kind models. The front end carries the common-mode loop of attempt 7 of the note on the front end's common-mode loop. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and the SNDR comes from the modulator model with parameters from block runs at the same corner (`doc/model.rst`).
+Each figure below names its run. "CI run" means the run of `.ci/run` on a clean clone of commit 2f674f0 (87.2 minutes of wall time, exit 0), which ended in SIGNOFF OPEN for the column, with only the rows of `signoff/pending` open, and SIGNOFF PASS for `frontend.toml`. A second run on a clean clone of commit 367be7f, which adds documents and a refactor of `benches/frozen.py` that writes the same decks, gave every figure of the column's table unchanged and the same verdicts, in 56.4 minutes of wall time and 367 minutes of CPU on an otherwise idle machine, and a third on commit 2cde03c (one reader of a rawfile row for `benches/frozen.py`) gave them again in 56.3 minutes and 367 minutes of CPU; this revision changes documents only after it. "Extracted" means the column with the drawn front end's extraction (capacitance only) and every other block from its schematic; signoff's own table calls these rows "on the schematic", because the configuration is of kind models. The front end carries the common-mode loop of attempt 7 of the note on the front end's common-mode loop. The noise is an estimate from `.noise` in both clock phases (`doc/noise_estimate.rst`), and the SNDR comes from the modulator model with parameters from block runs at the same corner (`doc/model.rst`).
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -96,6 +96,7 @@ Block benches, from `make blocks` and scratch `signoff sim` runs at the crossing
 | the stronger common-mode loop merged, not kept | the same, with the common-mode loop change and the resized switch | | | stopped after 53 min, with the five ss_cold gaps still running at 23 to 50 min of CPU each |
 | commit 2f674f0 | the same, common-mode loop of attempt 7 | 4616 s | 604 s | 87.2 min, SIGNOFF OPEN; scratch simulations of 130 to 150 CPU-minutes shared the machine |
 | commit 367be7f | the same, idle machine | 2816 s | 561 s | 56.4 min, 363 min user and 3.5 min system CPU (bash `time` around `.ci/run`), SIGNOFF OPEN |
+| commit 2cde03c | the same, idle machine | 2821 s | 548 s | 56.3 min, 364 min user and 3.5 min system CPU, SIGNOFF OPEN, the same figures |
 
 CI misses the 45 minutes that we aim at, and stays under the 90 minutes that the column's read allows; the last landed run before this revision took 63.8 minutes of wall time and about 402 minutes of CPU (commit 79d5272), and the bench changes since add a longer `fe_noise` (about 9 CPU-minutes a corner) and `switch_stress` (about 5 CPU-minutes a temperature). One gap of the read takes about 10.5 minutes of CPU at tt and ff_hot and 18.5 at ss_cold on an idle core, so the fifteen gaps need about 200 minutes of CPU and the other benches about 100 more. Eight busy cores run each simulation about 1.3 times slower than one (a 30-cycle copy of a gap took 64 s alone and 79 to 92 s with eight copies at once), and more simulations than cores slow them further: with fifteen gaps at once each tt gap took about 21 minutes of CPU. In the run of d76e499 the ss_cold gaps, the longest, happened to take their slots last, so the read ended with four ss_cold gaps alone; in the run of 89ec539 they ran earlier. The run of 7fdc028 was the first on the extracted front end, which costs about a third more CPU in each gap (a 40-cycle copy of a tt gap: 74297 Newton iterations and 141 s against 70002 and 105 s), and it added the model's block runs and `frontend.toml`; by the elapsed times seen during the run, tt and ss_cold gaps took 20 to 30 minutes each. The run of 821d815 took 61.6 minutes with the same scheduling; by the CPU each gap needs on an idle core (about 14 minutes at tt and ff_hot and 24 at ss_cold with the extracted front end), the read alone is about 260 minutes of CPU and the other benches about 100 more, so eight cores can't finish it in 45 minutes. Gear integration (twice the timepoints) was tried and rejected; merging the extraction's parallel fingers saved about 15% in a scratch netlist but would replace signoff's extraction, and was not taken. The analysis is in the note on simulation time (`doc/failures/simulation_time.rst`).
 
@@ -192,6 +193,6 @@ doc/             datasheet and its plots, design review table, block bench resul
 - read_typical (6.70%) and zero_offset (5.50%, CI run) miss on signoff's extraction, which counts a coupling through each MIM unit's capm plate that the silicon does not have; they stand in `signoff/pending` as `tool:` rows, and the stand-in `make capm-shield` meets both at tt (2.70% and 2.93% on commit ed68291). No MIM unit was resized against the artefact (`doc/failures/mim_top_plate.rst`).
 - fe_inl is met at the three corners with the common-mode loop of attempt 7 (0.0816% at ff_hot, where the previous loop gave 0.1205%), but misses at the crossing of slow transistors, 125 C, 1.98 V and low MIM (0.1038%), which is kept as the own row fe_inl_slow_hot of `benches/blocks.toml` and listed. There the NMOS cascode at side A's low end has 0.16 V across it and the OTA's gain falls to about 340; three recorded attempts on its bias diode M5 trade that headroom against the CMFB sinks, and the one that met every hot crossing left ff_hot at 0.0980%, so it was not built (`doc/failures/fe_linearity.rst`).
 - Before the MIM fix, the 200 fF point at ss_cold locked into an alternating bit pattern that integrator 1's chopper at fs/2 turns into offset. With the fix the five read points lie off that pattern, but a pixel within a few femtofarads of a corner's zero point can still lock; no read has been made there (`doc/failures/extracted_read.rst`).
-- CI took 56.4 minutes of wall time and 367 minutes of CPU in its last run (commit 367be7f, idle machine), over the 45 minutes aimed at and under the 90 minutes allowed; the run of 2f674f0 took 87.2 minutes with scratch simulations beside it (see Run times). The read alone needs about 260 minutes of CPU on eight cores; reaching 45 minutes needs fewer transistors switching at each clock edge, in practice a leaner bootstrapped switch, which has not been tried (note on simulation time).
+- CI took 56.3 minutes of wall time and 367 minutes of CPU in its last run (commit 2cde03c, idle machine), over the 45 minutes aimed at and under the 90 minutes allowed; the run of 2f674f0 took 87.2 minutes with scratch simulations beside it (see Run times). The read alone needs about 260 minutes of CPU on eight cores; reaching 45 minutes needs fewer transistors switching at each clock edge, in practice a leaner bootstrapped switch, which has not been tried (note on simulation time).
 - The SNDR's stretch of 62 dB is missed at ff_hot (59.6 dB; 62.17 dB at tt and 63.07 dB at ss_cold, CI run).
 - At ss_cold both integrators' outputs part during the reset (70 mV on integrator 1 after three cycles, 130 mV after eight), where at tt they stay together. It was seen in the model's block runs and not looked into (`doc/model.rst`).

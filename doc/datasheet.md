@@ -49,7 +49,7 @@ With `trim_gain` tied to `vrefp` and `trim_offset` to `vcm`, the read is ratiome
 
 Corners: tt is 1.8 V and 27 C; ss_cold is 1.62 V and -40 C with resistors and capacitors high; ff_hot is 1.98 V and 125 C with both low. Noise rows are at 125 C. The source column says whether a figure comes from the schematic (transistors with estimated wire loads), the extracted layout or the model.
 
-Every figure comes from the CI run of commit 2f674f0 (`.ci/run` on a clean clone; the run of 367be7f gave the same figures), whose circuit and layout this revision keeps, except the stand-in figures with capm as a shield (`make capm-shield` on commit ed68291). Rows marked "missed" stand in the project's pending list.
+Every figure comes from the CI run of commit 2f674f0 (`.ci/run` on a clean clone; the runs of 367be7f and 2cde03c gave the same figures), whose circuit and layout this revision keeps, except the stand-in figures with capm as a shield (`make capm-shield` on commit ed68291). Rows marked "missed" stand in the project's pending list.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
